@@ -1,0 +1,34 @@
+# pulse-rails: cells, views and sign-off
+
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/pulse_rails.toml
+
+.PHONY: all gds views rules test pytest signoff pending clean
+
+all: gds views
+
+gds:
+	$(PYTHON) -m pulse_rails.layout.library --out build/gds
+
+# Committed views are rebuilt from the GDS and the cell table.
+views: gds
+	$(PYTHON) -m pulse_rails.views.lef --gds build/gds --out lef/pulse_rails.lef
+	$(PYTHON) -m pulse_rails.views.verilog --out verilog/pulse_rails.v
+
+rules:
+	$(PYTHON) rules/extract_rules.py
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
