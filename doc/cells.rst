@@ -1,0 +1,95 @@
+Cells
+=====
+
+Every cell is one row high (7.56 um) and a whole number of 0.48 um sites wide. Dual-rail signals come in pairs ``X`` and ``X_N``. Every cell also has ``PC`` (the Metal3 power-clock track), ``VDD`` and ``VSS`` (the Metal1 rails), and a logic cell's NWell and substrate reach VDD and VSS only through ``pr_tap_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function while PC is high
+     - signal ports
+     - sites
+     - area (um2)
+   * - pr_tap_1
+     - ties NWell to VDD and the substrate to VSS
+     - none
+     - 2
+     - 7.258
+   * - pr_fill_1
+     - rails, NWell, pSD and PC track only
+     - none
+     - 1
+     - 3.629
+   * - pr_fill_2
+     - rails, NWell, pSD and PC track only
+     - none
+     - 2
+     - 7.258
+   * - pr_fill_4
+     - rails, NWell, pSD and PC track only
+     - none
+     - 4
+     - 14.515
+   * - pr_2n2n2p_inv_1
+     - Y = !A
+     - A A_N Y Y_N
+     - 6
+     - 21.773
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails.toml`` on the commit that added this table. Pin capacitances, delays and energies come with the characteriser.
+
+2N-2N2P inverter
+----------------
+
+The inverter is the circuit of the thesis on adiabatic logic for low-power integrated circuits (section 2.2.4). Two PMOS with their sources on PC and two NMOS to VSS form a cross-coupled latch, and one tree device on each output pulls it to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - bulk
+     - W/L (um)
+   * - XP1
+     - Y
+     - Y_N
+     - PC
+     - VDD
+     - 0.30/0.13
+   * - XP2
+     - Y_N
+     - Y
+     - PC
+     - VDD
+     - 0.30/0.13
+   * - XN1
+     - Y
+     - Y_N
+     - VSS
+     - VSS
+     - 0.30/0.13
+   * - XN2
+     - Y_N
+     - Y
+     - VSS
+     - VSS
+     - 0.30/0.13
+   * - XN3 (tree)
+     - Y
+     - A
+     - VSS
+     - VSS
+     - 0.30/0.13
+   * - XN4 (tree)
+     - Y_N
+     - A_N
+     - VSS
+     - VSS
+     - 0.30/0.13
+
+Every device is 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly. The latch gates cross over to the opposite output through poly contacts in the channel between the NMOS and PMOS rows, and the source between them is widened so that both contacts keep their poly spacing. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
+
+The Verilog model evaluates whenever both rails of every input pair differ, whatever PC is, keeps its value while a pair is null, and drives its outputs only while PC is 1 (high impedance otherwise). PC at 1 stands for the cell's hold phase. With PC tied to 1 and legal inputs it is the static function that sign-off checks.

@@ -1,0 +1,42 @@
+# pulse-rails
+
+pulse-rails is a dual-rail, power-clocked (adiabatic) standard-cell library for IHP SG13G2, together with the decks that show such a library is clean before it is placed beside an LNA. Every cell is drawn by our own gdstk generators from a rule table read out of the kit's DRC deck, and every cell is judged by the machine's sign-off command.
+
+The cells follow the ECRL, 2N-2N2P and PFAL families of the thesis on adiabatic logic for low-power integrated circuits. Each gate computes a function and its complement with two NMOS trees and holds the result in a latch. The power clock (PC) is the only supply that charges an output. Rows are 7.56 um high on a 0.48 um site, with VDD and VSS on Metal1 at the edges and the power clock on a Metal3 track at mid-height. doc/template.rst gives the numbers.
+
+## Use
+
+On a fresh machine two commands do all the set-up and the work:
+
+```
+make        # draw the cells into build/gds and rebuild the LEF and Verilog views
+make test   # pytest, then signoff run on what was just built
+```
+
+`make` and `make test` expect a Python 3.11 virtual environment in `.venv` with the packages of pyproject.toml. `.ci/run` creates it (`python3 -m venv .venv && .venv/bin/pip install -e .`), then runs both commands and prints the open items and the time of each stage.
+
+Other targets: `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make pending` prints the open items.
+
+## Sign-off
+
+The library is signed off by `signoff`, a tool that the project needs and that comes with the machine (`signoff help`). signoff/pulse_rails.toml configures it, and signoff/pulse_rails.limits.toml is an equal copy of the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. That file also lists every cell, deck, fault and study of the requirements that is not built yet, so no release can be made while it holds a row.
+
+Logic cells are judged in static mode. PC is a bias port held at VDD, each dual-rail input pair switches together, and the cell must then behave as its static function. Behaviour around the power clock is judged by our own four-phase bench, which is still on the pending list.
+
+## Tools and packages
+
+The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROAD and the IHP kit in `$PDK_ROOT/ihp-sg13g2`. Python packages come from PyPI: klayout, gdstk, numpy, scipy, networkx and pytest, all as the requirements name them. klayout-pex, which the balance deck will use, installs only on Python 3.12 and will get its own virtual environment when that deck is built.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| rules/ | rule-table extractor, the generated rule table, the row template |
+| pulse_rails/layout/ | gdstk generators of the cells |
+| pulse_rails/views/ | LEF and Verilog writers |
+| spice/ | schematics, written apart from the layout |
+| lef/, verilog/ | committed views, generated |
+| benches/ | ngspice benches run by signoff |
+| signoff/ | sign-off configuration, locked limits copy, open items |
+| tests/ | pytest suites, with cases/ (our own inputs), fixtures/ (files from elsewhere) and faults/ (deliberate-bug patches) |
+| doc/ | template, design review, reports |
