@@ -123,3 +123,14 @@ def test_written_gds_holds_one_cell(r, tmp_path):
     path = library.layout(r, "pr_fill_1").write(tmp_path)
     cells = gdstk.read_gds(path).cells
     assert [cell.name for cell in cells] == ["pr_fill_1"]
+
+
+def test_tie_bench_widths_match_the_cells(r):
+    import re
+    from pulse_rails.rules import ROOT
+    deck = (ROOT / "benches" / "tie.sp").read_text()
+    widths = {name: float(value) for name, value in re.findall(r"width_(\w+)=([\d.]+)", deck)}
+    cells = {"tap": "pr_tap_1", "fill1": "pr_fill_1", "fill2": "pr_fill_2", "fill4": "pr_fill_4"}
+    assert set(widths) == set(cells)
+    for key, cell in cells.items():
+        assert round(widths[key] * 1000) == library.layout(r, cell).width, cell

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import layers
 from ..cells import BY_NAME, CELLS
-from .draw import Rules, snap_up
+from .draw import GRID, Rules, snap_up
 from .row import frame, side_margin, site_count
 
 
@@ -113,7 +113,7 @@ def inv_2n2n2p(r, name):
     extension = kit.contact // 2 + r["Cnt.c"]
     length = columns["d4"] + 2 * extension
     sites = site_count(r, length + 2 * side_margin(r))
-    shift = (sites * row["site_width"] - columns["d4"]) // 2 // 5 * 5
+    shift = (sites * row["site_width"] - columns["d4"]) // 2 // GRID * GRID
     x = {key: value + shift for key, value in columns.items()}
     canvas = frame(r, name, sites)
 
