@@ -19,7 +19,12 @@ views: gds
 rules:
 	$(PYTHON) rules/extract_rules.py
 
-test: pytest signoff
+# Each step prints its wall time, which CI shows as a stage.
+test: gds
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	echo "== stage 'pytest' took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "== stage 'signoff run' took $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
