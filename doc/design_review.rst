@@ -1,0 +1,214 @@
+Design review
+=============
+
+Before any design work the plan was handed to reviewers who had no part in
+writing it and who were given only the requirements and the plan. They tried
+to break it by working concrete cases through it, with the kit's models in
+ngspice and with OpenROAD where a case needed them, and they reported only
+faults that a case could show. Findings that two reviewers reached separately
+are merged. The plan was then changed, and the table below keeps each finding
+with its fix and with the test or run that covers it.
+
+A severity of high means that the plan as written could not meet a
+requirement or its own acceptance. Medium means that a figure or limit could
+not be met as stated, although the library would still work.
+
+Several covering tests belong to parts of the library that are not built yet.
+Each of those stands on the pending list (signoff/pending) until its part
+lands, and the last column names the part that will build it.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - pr_2n2n2p_inv_1 at tt with 10 fF per rail and PC held at 0 V
+       (A = 1, both outputs starting at 1.2 V). The tree clamps Y to 0 V
+       within 25 ps, and Y_N drains into PC down to 0.354 V and then floats.
+       The outputs are never high impedance, so a three-state Liberty model
+       (``three_state : "!PC"``) fails the logic check on one rail or the
+       other, the PC enable arc comes out near -4 ns, and no driver-off
+       capacitance can be measured.
+     - high
+     - Sign-off sees every logic cell in static mode. PC is a bias port at
+       VDD, Liberty holds dual-rail functions and data arcs only, and there
+       are no PC arcs. The Verilog model still takes PC and drives its
+       outputs only while PC is high. Behaviour around the power clock is
+       judged by our own four-phase bench on the extracted netlist, where a
+       null pair (both rails below VDD/2) stands for the model's z.
+     - ``signoff run --only logic,liberty,arcs`` on every logic cell at both
+       corners, and the four-phase bench as a [[bench]] row. Both need the
+       characteriser and four-phase bench of the characterisation issue
+       (pending).
+   * - R2
+     - pr_2n2n2p_inv_1 at tt in four-phase operation. A stays at 1.2 V
+       through evaluate and falls to 0.024 V during hold while A_N stays at
+       0. The latch keeps Y = 0 and Y_N = 1.2 V, but a combinational model
+       switches Y to 1 as A crosses 0.6 V and so races the next stage's
+       evaluate in a block simulation. Sign-off never applies the null pair
+       because of ``legal = "A ^ A_N"``.
+     - high
+     - The Verilog model is a latch. It keeps its value while any input
+       pair is null and leaves its outputs at z while PC is low (see S1 for
+       when it stores). The four-phase bench drives null inputs in every
+       hold and compares ngspice with the model there.
+     - The null-during-hold case of tests/test_verilog.py. On the circuit,
+       the four-phase bench with a planted combinational model that it must
+       catch, built with the characterisation issue (pending).
+   * - R3
+     - PFAL MUX2 at the slow corner (1.08 V, 125 C) with PC held at 1.08 V
+       and 0.15/0.13 um latch devices. With S = 1 and B rising, Y stays
+       between 0.10 and 0.45 V for tree widths from 0.15 to 4 um and flips
+       only at 6 um. Eight 6 um devices would make the MUX2 about 20 um wide
+       and put 18 to 24 fF on S. The full adder's three-high stack already
+       flips at 0.30 um, so the MUX2 is the harder cell.
+     - high
+     - PFAL latch NMOS get a long channel (0.5 to 0.6 um) so that 2 um trees
+       flip at the slow corner. The row template is fixed against stick
+       diagrams of the MUX2 and the full adder, each family's static-flip
+       sizing is written down (Row template, section "Static-flip sizing at
+       the slow corner"), and the energy study gains a PFAL row.
+     - A static-flip [[bench]] at both corners on every extracted netlist,
+       and the sign-off logic check of pr_pfal_mux2_1 at slow_1p08V_125C.
+       The bench comes with the characterisation issue (pending).
+   * - R4
+     - Seven-by-seven tables over every arc, side state and PC arc of
+       fifteen cells come to about 8,000 transients a corner. ngspice needs
+       0.2 to 0.3 s to start with the PSP models, 0.17 to 0.35 s a point for
+       an inverter and about 2 s a point for a 36-device netlist. Three
+       corners take 36 to 93 minutes on 2 cores, and sign-off, place and
+       route and the kit-cell decks add more than 40 minutes to CI.
+     - high
+     - No PC arcs (R1), 5 by 5 tables, one ngspice session a table looping
+       with ``alter``, the slowest side state chosen by a pre-scan at the
+       centre point, a maximum step tied to the input slew, and only the
+       typical and slow corners until measured times allow fast. The kit
+       cells go through the decks in one KLayout session and the frequency
+       sweep runs outside the gating run. CI prints the time of every stage.
+     - The stage times that CI prints, and a test that multiplies the
+       planned number of runs by a calibrated time per point and compares
+       it with the characterisation budget. Built by the characteriser of
+       the characterisation issue (pending).
+   * - R5
+     - Two packed rows are placed, then OpenROAD runs
+       ``tapcell -distance 19``. Seven of twelve taps land on gates and
+       check_placement stops with DPL-0033, after which detailed_placement
+       moves eight gates to other rows. Because row r carries PC(r mod 4), a
+       moved gate's Metal3 pin joins another phase's track while the
+       database keeps the old net. The routed LVS then shorts PC0 to PC1 and
+       the phases deck reports the planted wrong-phase fault, made by the
+       flow itself.
+     - high
+     - Our placement script places pr_tap_1 first, at both row ends and at
+       the template's pitch, and reserves those sites. It then puts each
+       gate on legal sites of a row of its own phase and never moves a gate
+       between rows. Before routing it asserts that every gate's row
+       carries the gate's phase and that check_placement is clean.
+     - The placement assertion, with a test that moves one gate by one row
+       and must fail, and sign-off's routed check on the block. Built by the
+       placement script of the block (pending).
+   * - R6
+     - LU.a and LU.b are both 20 um. OpenROAD's tapcell places the first tap
+       at its offset and staggers alternate rows at twice the distance, so
+       in a block of 50 um rows the first 19 um of every row lie 39 um from
+       a substrate tie, and rows 1, 3 and 5 get no tap. The kit's latch-up
+       rules then fail in the routed DRC and the untied wells fail LVS.
+     - high
+     - Taps go at both row ends and at most every 2 x min(LU.a, LU.b) less
+       the tap's width and its tie's inset, which is 38.88 um (Row
+       template, section "Tap pitch"). Our placement script places them
+       (R5).
+     - The routed block through the kit's DRC with the latch-up rules
+       switched on, and a gdstk case with one tap taken out of a row three
+       LU.b long, which must fail. Both come with the block (pending).
+   * - R7
+     - An output net of a cell is about 1 fF, so 5% is 0.05 fF, roughly half
+       a micron of Metal2. In the block the router takes Y and Y_N of MUX2
+       bit 0 along different tracks to different fan-outs (the NAND2 flag),
+       which adds a micron or more to one rail and a mismatch of 10% or
+       more.
+     - medium
+     - The balance rule is judged on cells, between taps and in abutment
+       arrays. On the routed block every pair's mismatch is reported as a
+       figure and gates nothing, because the router cannot match pairs. This
+       holds until a matched-pair routing step exists.
+     - Balance cases at 4.9% and 5.1% with the larger capacitance on each
+       rail in turn, and the block report listing every pair. Built by the
+       balance deck of the decks (pending).
+   * - R8
+     - The sg13g2_inv_1 chain with 10 fF a stage and alternating data draws
+       43.9 fJ a period at 50 MHz (40 fJ by hand). With the PMOS bulk on
+       VDD, ``|Vtp|`` is 0.517 V, so the recovery residue alone is 1.67 fJ a
+       gate, three quarters of the 2.2 fJ that one fifth of the CMOS chain
+       would allow. 2N-2N2P chains at tt draw 0.66 to 0.85 of the CMOS chain
+       at 50 MHz (from minimum to static-flip sizing) and 0.49 at 10 MHz.
+     - medium
+     - None for the circuit, because the residue follows from the bulk tie
+       that the requirements fix. The ratio is reported as a goal without a
+       bound and never gated, at 10 and 50 MHz with the CMOS chain on the
+       same alternating data, and the residue, the adiabatic loss and the
+       crowbar loss are given apart.
+     - A hand estimate (residue plus 2 RC/T x CV^2) against the simulated
+       energy per gate, within a factor of 1.5. Built by the supply-noise
+       study (pending).
+   * - R9
+     - The same chain at 50 MHz run with a 20 ps and a 2 ps step. Peak di/dt
+       on PC0 goes from 1.2e5 to 7.8e5 A/s and on the CMOS chain's VDD from
+       1.2e8 to 8.7e8 A/s, while both runs resampled on a 10 ps grid give
+       5.3e4 and 9.3e6 A/s. The peak sits on the ideal corners of the
+       trapezoid. Energy is not affected (scipy and ``.meas`` agree within
+       0.03%).
+     - medium
+     - di/dt is taken over a stated bandwidth (resampled to a 10 ps grid
+       and smoothed over 50 ps) and printed beside that bandwidth. The
+       sources get rounded corners or a source resistance.
+     - The bench rerun at half the maximum step, where every peak di/dt
+       must move by less than 5%. Built by the supply-noise study
+       (pending).
+
+Second review
+-------------
+
+The amended plan was read again by reviewers who had no part in it. Both
+cases below follow from the plan's own timing and circuits, and nothing was
+simulated for them.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Take T = 20 ns, so PC0 holds from 5 to 10 ns and PC1 from 10 to
+       15 ns. If the model's PC is 1 only during hold and the model
+       evaluates only while PC is 1 and its inputs are valid, gate 1 sees
+       valid data from 5 to 10 ns while its own PC is 0, and a chain never
+       carries data. If PC instead counts as 1 above VDD/2, gate 0 drives
+       from 2.5 to 12.5 ns, half a phase either side of its hold.
+     - high
+     - The model's PC stands for the hold phase. The model stores the
+       function of its inputs whenever every input pair is valid, whatever
+       PC is, keeps the stored value on a null pair, and PC gates only the
+       outputs (z while PC is 0).
+     - The chained two-inverter Icarus test in tests/test_verilog.py, and a
+       deliberate-bug patch in tests/faults/ that swaps in a combinational
+       model, which the test must catch.
+   * - S2
+     - pr_cmos2dr_1 takes a static CMOS input, which never goes null.
+       Because every cell flips with PC at VDD, a change of A after PC's
+       rise flips the output in the middle of hold, or during recover.
+     - high
+     - A must be stable from the start of PC's rise to the end of its fall.
+       The cell table and the Verilog model state this rule, and the
+       four-phase bench changes A just outside both ends of that window.
+     - The four-phase bench on pr_cmos2dr_1. The cell comes with the input
+       and output cells and is not built yet (pending).

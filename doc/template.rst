@@ -1,0 +1,427 @@
+Row template
+============
+
+Every row cell in pulse-rails has the same height, rails, wells, implants and
+power-clock track, so that any cell can abut any other and rows can be
+flipped to share their rails. The numbers live in rules/template.csv, which is
+the file the generators read (through ``pulse_rails.rules.template()``), and
+this page explains where each one comes from. Rule names are the kit's, as
+the rule table carries them, and every length is in um.
+
+.. list-table:: Template numbers
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Item
+     - Value
+     - Reason
+   * - site_width
+     - 0.48
+     - The Metal2 pitch of the kit's technology LEF, so that each pin column
+       can sit under a Metal2 track.
+   * - height
+     - 7.56
+     - Eighteen Metal1 pitches, the height of two kit rows. A 3.78 um row
+       has room neither for single-finger 2 um PFAL trees next to a PMOS
+       zone nor for the full adder's horizontal wiring (see "Stick
+       diagrams").
+   * - rail_width
+     - 0.44
+     - VDD and VSS on Metal1, centred on the top and bottom cell edges as in
+       the kit's cells, and shared with the flipped row above or below.
+   * - pc_track_y
+     - 3.78
+     - Centre of the Metal3 power-clock track. At mid-height a flip maps the
+       track onto itself, and it stays 3.78 um from both edges, so two rows
+       never share it.
+   * - pc_track_width
+     - 0.50
+     - Carries the charging current of a long row with a small drop (see
+       "Power-clock track").
+   * - nmos_bottom
+     - 0.60
+     - Leaves M1.b (0.18) between the VSS rail and the Metal1 over the
+       lowest diffusion contact.
+   * - nmos_top
+     - 3.00
+     - Makes the NMOS zone 2.40 um tall, enough for a 2 um PFAL tree device
+       as one finger.
+   * - nwell_bottom
+     - 4.62
+     - The same in every cell, so that wells merge across every abutment.
+       It stays 1.62 um from NMOS Activ, well above NW.d (0.31).
+   * - nwell_top
+     - 7.95
+     - 0.39 um past the top edge, so that the well overlaps the well of the
+       flipped row above and encloses the N+ tie under the VDD rail by NW.e
+       (0.24).
+   * - psd_bottom
+     - 4.62
+     - Lower pSD edge of the PMOS zone, on the NWell edge and 0.31 um below
+       PMOS Activ (pSD.c is 0.18).
+   * - psd_top
+     - 7.38
+     - Upper pSD edge. It stops pSD.d1 (0.03) short of the N+ tie under the
+       VDD rail and keeps 0.36 um from the flipped row's pSD (pSD.b is
+       0.31).
+   * - pmos_bottom
+     - 4.93
+     - The NWell edge plus NW.c (0.31).
+   * - pmos_top
+     - 7.00
+     - Leaves room for the Metal1 over the highest diffusion contact below
+       the VDD rail.
+   * - pin_x_offset
+     - 0.24
+     - The first pin column, half a site from the left edge.
+   * - pin_x_pitch
+     - 0.48
+     - One pin column for each site, on the Metal2 pitch.
+   * - tap_width
+     - 0.96
+     - Two sites, enough for an N+ tie under VDD and a P+ tie under VSS
+       with contacts to both rails.
+
+Cross-section of a row
+----------------------
+
+The drawing below is a plan view across one cell. y runs up the page, and
+every feature spans the full cell width. The ties exist only in pr_tap_1,
+since logic cells reach VDD and VSS through the taps.
+
+::
+
+     y (um)
+      7.95   - - - - - - - - - - - - - - - - - -   NWell top
+      7.56   ===================================   VDD rail, Metal1 (7.34 to 7.78)
+                   N+ tie (7.41 to 7.71)
+      7.38   . . . . . . . . . . . . . . . . . .   pSD top
+      7.00   +---------------------------------+   PMOS Activ top
+             |            PMOS zone            |
+      4.93   +---------------------------------+   PMOS Activ bottom
+      4.62   - - - - - - - - - - - - - - - - - -   NWell and pSD bottom
+                                                   channel (3.00 to 4.93)
+      3.78   ###################################   PC track, Metal3 (3.53 to 4.03)
+      3.00   +---------------------------------+   NMOS Activ top
+             |            NMOS zone            |
+      0.60   +---------------------------------+   NMOS Activ bottom
+      0.00   ===================================   VSS rail, Metal1 (-0.22 to 0.22)
+                   P+ tie, centred on the rail
+
+The channel between the two zones holds the gate contacts, which must keep
+Cnt.e (0.14) from Activ, so they lie between 3.14 and 4.79 um. It also holds
+the Metal1 signal pins and the Via1 and Via2 stacks that bring PC down from
+the track to the diffusion below it. Four Metal1 routing tracks (3.36, 3.78,
+4.20 and 4.62 um) cross the channel.
+
+Note that the N+ tie under VDD has no slack. A contacted tie needs 0.30 um of
+Activ (Cnt.a 0.16 plus Cnt.c 0.07 on each side), and pSD.d1 below it and
+NW.e above it leave exactly 7.41 to 7.71 um. The P+ tie under VSS is easy,
+because the nearest N+ Activ is the NMOS zone at 0.60 um.
+
+The row above is flipped, so its NWell (7.17 to 10.50 um in our coordinates)
+overlaps ours, and its pSD starts at 7.74 um, 0.36 um above our pSD top. The
+top row of a block has no row above it, so its NWell reaches 0.39 um past the
+core edge.
+
+Power-clock track
+-----------------
+
+Abutted cells join their Metal3 strips into one track a row, and the ring
+straps each track at both row ends. We size the track for the current that
+the row draws while PC ramps, and we assume 5 fF of switched capacitance per
+um of row. That is what a 2 um wide cell driving the 10 fF study load would
+draw, and real gates are wider with lighter fan-out.
+
+.. list-table:: Track sizing for a 200 um row at T = 20 ns
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - switched capacitance
+     - 5 fF/um x 200 um = 1.0 pF
+   * - current during a 1.2 V ramp of T/4 = 5 ns
+     - 1.0 pF x 1.2 V / 5 ns = 0.24 mA (1.2 uA per um of row)
+   * - Metal3 current limit above 0.3 um width
+     - 2 mA/um, so 1.0 mA for the 0.50 um track
+   * - track resistance at 0.103 ohm per square
+     - 400 squares, 41.2 ohm
+   * - drop at mid-row, fed from both ends (I x R / 8)
+     - 0.24 mA x 41.2 ohm / 8 = 1.24 mV
+   * - drop at the far end, fed from one end (I x R / 2)
+     - 4.9 mV
+
+The current limit is the electromigration figure of the kit's process
+specification (section "Maximum Current Densities", 11 years at 105 C), and
+the technology LEF carries the same 2 mA/um. It is a DC limit. The PC
+current flows in during evaluate and back out during recover, so comparing
+the ramp current with it is conservative. At 1.2 uA per um, a track fed from
+one end would reach 1.0 mA only at about 830 um of row.
+
+The sheet resistance is the technology LEF's value, which is the top of the
+range in the process specification (typical 0.088 ohm per square), so 1.24
+mV is a worst case. That is 0.1% of the swing. A cell in the middle of the
+row sees the two halves in parallel, about 10 ohm, in series with channels
+of several hundred ohms or more, so the track adds little to the adiabatic
+loss.
+
+At 0.50 um the track is wide metal for Mn.e, which asks for 0.24 um of space
+beside a run longer than 1 um. It therefore also blocks the Metal3 routing
+tracks at 3.36 and 4.20 um, and 15 of the 18 Metal3 tracks of a row are left
+for signals. The track centre is nine Metal3 pitches up, so it stays on the
+kit's 0.42 um Metal3 grid whenever the row origin does.
+
+Tap pitch
+---------
+
+pr_tap_1 holds both ties, and LU.a and LU.b are both 20 um in the kit's
+deck. So every P+ Activ in the NWell must lie within 20 um of an N+ tie, and
+every N+ Activ in the substrate within 20 um of a P+ tie. Taps are placed at
+both ends of every row, and consecutive taps (left edge to left edge) are at
+most
+
+::
+
+    P = 2 x min(LU.a, LU.b) - w - i
+
+apart, where w is the tap's width and i is the inset of its ties from the
+tap's edge. The ties of pr_tap_1 run its whole width (i = 0), with their
+contacts on the pin columns so that the taps of a flipped row, which share
+the rail, put their contacts exactly on ours. With w = 0.96 um, P is 39.04 um,
+and we round it down to 81 sites (38.88 um). ``tap_pitch()`` in
+pulse_rails/layout/row.py computes it from the rule table, and a test checks
+it against this hand calculation. This leaves 79 sites of logic between taps.
+For example, a row of 400 sites gets taps at sites 0, 81, 162, 243 and 324,
+and one on its last two sites.
+
+The formula errs on the safe side. With taps 38.88 um apart the farthest
+Activ is (38.88 - 0.96) / 2 = 18.96 um along the row from the nearer tie.
+Adding the 2.85 um from the P+ tie to the top of the NMOS zone gives 19.17 um
+in a straight line, and the 2.48 um from the N+ tie to the bottom of the
+PMOS zone gives 19.12 um. Both are under 20 um. The kit's LU.a check grows
+the tie's reach inside the NWell only, which works here because the fixed
+NWell edges make the well continuous from tap to tap.
+
+Pin columns
+-----------
+
+Signal pins are Metal1 shapes centred on pin columns at x = 0.24 + k x 0.48
+um from the cell's left edge, one column per site (k = 0 to n - 1 in a cell
+of n sites). Because every cell is a whole number of sites wide, a cell
+mirrored about the y axis keeps its pins on the same columns, and no pin ever
+lies on a cell edge where it could touch a neighbour's.
+
+Each column lies under a Metal2 track when the block's Metal2 tracks have an
+offset of 0.24 um and a pitch of 0.48 um from the row origin. Note that the
+kit's technology LEF, and the track file that goes with its own cells, put
+Metal2 at offset 0. The block's floorplan must therefore set its own Metal2
+tracks. A pin pad must hold a Via1 (0.19 um) with its Metal1 enclosure
+(0.01 um at the sides, 0.05 um at the ends), so pads are about 0.21 um wide,
+and pads on neighbouring columns keep 0.27 um of space, above M1.b (0.18).
+
+Stick diagrams
+--------------
+
+The height was chosen against the two densest central cells. The PFAL MUX2
+has the widest devices and the 2N-2N2P full adder has the most wiring. The
+sticks below are plans for the generators, not drawn layout. In a strip,
+``[G]`` is a poly column with gate G, the names between are diffusion nodes,
+and ``x`` is an internal node with no contact. Widths are estimated at a
+contacted gate pitch of 0.52 um. The rules give 0.51 um (Gat.a 0.13 plus
+twice Cnt.f 0.11 plus Cnt.a 0.16), and series devices with an uncontacted
+node between them can close up to 0.31 um (Gat.a plus Gat.b).
+
+PFAL MUX2
+~~~~~~~~~
+
+pr_pfal_mux2_1 gives Y = S ? B : A. Its latch is two cross-coupled inverters
+with their PMOS sources on PC, and its NMOS trees pull the outputs up from
+PC: S.B or S_N.A for Y, and S.B_N or S_N.A_N for Y_N (thesis on adiabatic
+logic for low-power integrated circuits, section 2.2.5). The whole NMOS zone
+is one strip, and each output's tree is one stretch of it with PC in the
+middle and the output at both ends.
+
+::
+
+    column    1     2     3     4     5     6     7     8     9     10
+    PMOS                              Y_N   Y
+    NMOS      B     S     S_N   A     Y_N   Y     B_N   S     S_N   A_N
+
+    NMOS  Y [B] x [S] PC [S_N] x [A] Y [Y_N] VSS [Y] Y_N [B_N] x [S] PC [S_N] x [A_N] Y_N
+    PMOS                             Y [Y_N] PC  [Y] Y_N
+
+The eight tree devices are 2.0/0.13 um, the width chosen for the static flip
+at the slow corner (see the last section). They fit the 2.40 um NMOS zone as
+single fingers with 0.40 um to spare. The two latch NMOS share the
+output contacts of the trees and one VSS contact between them. They are
+0.15 um wide with a 0.50 um channel, so the strip narrows there. The latch
+PMOS (0.15/0.13 um) sit above them in the same poly columns.
+
+Eight columns at 0.52 um, two long-channel columns at 0.88 um, 0.30 um for
+the end contacts and 0.21 um of Activ space shared with the neighbours come
+to 6.43 um, so the MUX2 takes 14 sites (6.72 um). Closing up the series
+devices around the four ``x`` nodes would bring it to 12 sites. S and S_N
+each drive 4 um of tree gate and the data inputs 2 um each. Scaled from the
+design review's 18 to 24 fF for 12 um of gate on S, that is about 6 to 8 fF
+on S and S_N and 3 to 4 fF on A, A_N, B and B_N. The cell table will give the
+characterised values.
+
+In a 3.78 um row with the same clearances at the rails (0.60 um at the
+bottom, 0.56 um at the top), a 2 um NMOS reaches 2.60 um. NW.d and NW.c
+(0.31 each) then put the lowest PMOS Activ at 3.22 um, which is also the
+highest it may reach. There is no room for the latch PMOS, so the trees
+would have to fold into 1 um fingers, with 16 tree columns instead of 8.
+
+2N-2N2P full adder
+~~~~~~~~~~~~~~~~~~
+
+pr_2n2n2p_fa_1 is two 2N-2N2P gates on one PC, one for the sum and one for
+the carry, as in the thesis (section 5.3). Each output's tree pulls it to VSS
+when the output must be 0. The sum trees are three high, with CI next to the
+output, B in the middle and A next to VSS, and the two B branches of each
+tree share their lower nodes as in the thesis (n3 and n4 under S, n7 and n8
+under S_N). The tree on CO_N is A.B + CI.(A + B), that is maj(A, B, CI), and
+the tree on CO is the same function of the complements. All tree devices are
+0.30/0.13 um and the latch devices 0.15/0.13 um.
+
+At 0.30 um two rows of devices fit in the NMOS zone, an upper row at the top
+of the zone and a lower row at its bottom, with the lower row's gate contacts
+between them. A column whose two rows have the same gate has one poly line,
+contacted in the channel. Elsewhere the poly is split. Each sum tree takes an
+Euler path through six of its eight devices, and its other two (both B_N)
+sit as single devices in the lower row below a latch, wired back to their
+nodes in Metal1.
+
+::
+
+    column  1     2     3     4     5     6     7     8     9     10    11    12    13    14    15
+    PMOS    S_N   S                                         CO_N  CO
+    upper   S_N   S     A_N   B     CI    CI_N  B     A     CO_N  CO    CI    A     B     A     B
+    lower   B_N   B_N   A     B     CI    CI_N  B     A_N   B_N   B_N   CI_N  A_N   B_N   A_N   B_N
+
+.. list-table:: Full adder strips
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Columns
+     - PMOS
+     - Upper row
+     - Lower row
+   * - 1 to 2
+     - ``S [S_N] PC [S] S_N``
+     - ``S [S_N] VSS [S] S_N``
+     - ``n5 [B_N] n7`` and ``n6 [B_N] n8``
+   * - 3 to 8
+     -
+     - ``VSS [A_N] n3 [B] n1 [CI] S [CI_N] n2 [B] n4 [A] VSS``
+     - ``VSS [A] n7 [B] n6 [CI] S_N [CI_N] n5 [B] n8 [A_N] VSS``
+   * - 9 to 10
+     - ``CO [CO_N] PC [CO] CO_N``
+     - ``CO [CO_N] VSS [CO] CO_N``
+     - ``n1 [B_N] n4`` and ``n2 [B_N] n3``
+   * - 11 to 15
+     -
+     - ``m2 [CI] CO_N [A] m1 [B] VSS [A] m2 [B] VSS``
+     - ``m4 [CI_N] CO [A_N] m3 [B_N] VSS [A_N] m4 [B_N] VSS``
+
+That is 15 poly columns, four of them shared between the rows (B, CI, CI_N,
+B in columns 4 to 7). The upper row is four strips with 15 gates, which
+comes to 9.84 um with their end contacts and Activ spaces. The single devices
+in the lower row need about 0.30 um more than the latch above them at each
+of the two places, so we plan on 22 sites (10.56 um).
+
+The wiring is what sets the height. All six input rails (A, A_N, B, B_N, CI
+and CI_N) run along most of the cell, because every one of them drives gates
+in both the sum and the carry trees. Around the sum trees they are joined by
+the sum outputs on their way to the latch and by the tree nodes that reach
+the single devices, so ten to twelve horizontal Metal1 runs cross the
+busiest columns. Counting Metal1 tracks on the kit's 0.42 um grid that clear
+a 0.44 um rail by M1.b, a 3.78 um row has six (0.84 to 2.94 um), or nine at
+the minimum pitch of 0.34 um. That is not enough even for the input rails
+plus the outputs. A 7.56 um row has fifteen (0.84 to 6.72 um), and the ones
+over the channel and over the PMOS zone, which holds only four small latch
+PMOS, are nearly free. So the template takes the height of two kit rows.
+
+Static-flip sizing at the slow corner
+-------------------------------------
+
+Every cell must flip with PC held at VDD at the slow corner (1.08 V, 125 C).
+In ECRL and 2N-2N2P the conducting tree pulls its output down against a
+latch PMOS that is fully on, so a narrow tree wins. In PFAL the tree has to
+pull its output up through an NMOS, which loses a threshold, against the
+latch NMOS, so the latch NMOS is made long instead of the trees wide.
+
+.. list-table:: Static-flip sizing at the slow corner
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Family
+     - Tree devices (W/L, um)
+     - Latch devices (W/L, um)
+     - Flip
+   * - 2N-2N2P
+     - 0.30/0.13, also in a three-high stack
+     - PMOS and NMOS 0.15/0.13
+     - tree pulls to VSS against the latch PMOS
+   * - ECRL
+     - 0.30/0.13
+     - PMOS 0.15/0.13
+     - tree pulls to VSS against the latch PMOS
+   * - PFAL
+     - 2.0/0.13, two high in the MUX2
+     - PMOS 0.15/0.13, NMOS 0.15/0.50 to 0.15/0.60
+     - tree pulls up from PC against the latch NMOS
+
+These are planned sizes. The static-flip bench that confirms them on the
+extracted netlists at both corners is not built yet and stands on the
+pending list (signoff/pending).
+
+Note that the typical corner (1.20 V, 25 C) must be checked as well as the
+slow one, because a PFAL flip gets harder as the temperature falls. An
+ngspice run of a bare latch and tree (10 fF per rail, no layout parasitics)
+flipped the 2 um MUX2 tree at the slow corner, after 15 to 20 ns, but not at
+the typical corner with either latch NMOS length. It flipped at both corners
+once the latch PMOS channel was lengthened to 0.30 um. The same run flipped
+the three-high 0.30 um stack against a 0.15/0.13 latch but not against a
+0.30/0.13 latch. The latch PMOS length of PFAL cells stays open until the
+bench has run.
+
+Tapless cells in sign-off
+-------------------------
+
+Logic cells have no ties, so on their own their NWell floats and their
+substrate is tied to nothing. signoff/pulse_rails.toml names pr_tap_1 as the
+library's tap (``tap = "pr_tap_1"``), and ``signoff run`` then reads a
+tapless cell as follows. The run behind this section is ``signoff run
+signoff/pulse_rails.toml`` on the commit that added it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Check
+     - What it did with the tapless cells
+   * - drc
+     - Each row cell was laid in a row between two pr_tap_1, so the kit's
+       latch-up rules saw real ties. Tap and fill cells, which have no gate,
+       were flanked by the inverter.
+   * - abutment
+     - Rows of every pair and flip, with pr_tap_1 inserted along them, shared
+       their rails with flipped rows above and below. No violation.
+   * - lvs
+     - Magic extracted the inverter with its NWell touching nothing else in
+       the cell. Because a tap is named, the check took each PMOS body as
+       VDD and each NMOS body as VSS, the supplies that the row's taps give
+       them, and the inverter matched its schematic (bulks on VDD and VSS).
+       The tap's own ties to the wells are not judged in its cell; the
+       check leaves them to the routed block.
+   * - logic
+     - PC is a bias port held at the corner's VDD (``bias = {PC = "vdd"}``),
+       which the Verilog model sees as 1, and the input pair is legal only
+       when its rails differ (``legal = "A ^ A_N"``). The inverter agreed
+       with its model at both corners.
+
+PC is not a supply name, so unlike the rails it must be one connected piece
+in each cell, which the Metal3 track is. Its Via1 and Via2 stack down to the
+PMOS sources lies inside the cell.
