@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 
-.PHONY: all gds views rules test pytest signoff pending clean
+.PHONY: all gds views rules sizing test pytest signoff pending clean
 
 all: gds views
 
@@ -18,6 +18,10 @@ views: gds
 
 rules:
 	$(PYTHON) rules/extract_rules.py
+
+# static-flip sizing study on schematic netlists; rewrites doc/reports/static_flip_sizing.md
+sizing:
+	$(PYTHON) -m pulse_rails.study.sizing
 
 # Each step prints its wall time, which CI shows as a stage.
 test: gds

@@ -68,14 +68,19 @@ lands, and the last column names the part that will build it.
        and put 18 to 24 fF on S. The full adder's three-high stack already
        flips at 0.30 um, so the MUX2 is the harder cell.
      - high
-     - PFAL latch NMOS get a long channel (0.5 to 0.6 um) so that 2 um trees
-       flip at the slow corner. The row template is fixed against stick
-       diagrams of the MUX2 and the full adder, each family's static-flip
-       sizing is written down (Row template, section "Static-flip sizing at
-       the slow corner"), and the energy study gains a PFAL row.
-     - A static-flip [[bench]] at both corners on every extracted netlist,
-       and the sign-off logic check of pr_pfal_mux2_1 at slow_1p08V_125C.
-       The bench comes with the characterisation issue (pending).
+     - PFAL latch NMOS get a long channel (0.5 to 0.6 um). Our sizing study
+       found that this lets 2 um trees flip at the slow corner but not at the
+       typical one, so PFAL latch PMOS get a 0.30 um channel as well, with
+       which 2 um trees flip at both corners, also with 10 fF on each output.
+       The row template is fixed against stick diagrams of the MUX2 and the
+       full adder, each family's sizing is written down (Row template,
+       section "Static-flip sizing"), and the energy study gains a PFAL row.
+     - The static-flip sizing study on schematic netlists at both corners
+       (``python -m pulse_rails.study.sizing``, report in
+       doc/reports/static_flip_sizing.md). On the extracted netlists, a
+       static-flip [[bench]] at both corners and the sign-off logic check of
+       pr_pfal_mux2_1. The bench comes with the characterisation issue
+       (pending).
    * - R4
      - Seven-by-seven tables over every arc, side state and PC arc of
        fifteen cells come to about 8,000 transients a corner. ngspice needs

@@ -343,49 +343,62 @@ plus the outputs. A 7.56 um row has fifteen (0.84 to 6.72 um), and the ones
 over the channel and over the PMOS zone, which holds only four small latch
 PMOS, are nearly free. So the template takes the height of two kit rows.
 
-Static-flip sizing at the slow corner
--------------------------------------
+Static-flip sizing
+------------------
 
-Every cell must flip with PC held at VDD at the slow corner (1.08 V, 125 C).
-In ECRL and 2N-2N2P the conducting tree pulls its output down against a
-latch PMOS that is fully on, so a narrow tree wins. In PFAL the tree has to
-pull its output up through an NMOS, which loses a threshold, against the
-latch NMOS, so the latch NMOS is made long instead of the trees wide.
+Every cell must flip with PC held at VDD. The plan asks for it at the slow
+corner (1.08 V, 125 C), and sign-off's logic check holds PC at VDD at the
+typical corner too, so a size must hold at both. In ECRL and 2N-2N2P the
+conducting tree pulls its output down against a latch PMOS that is fully on,
+so a narrow tree wins. In PFAL the tree has to pull its output up through an
+NMOS, which loses a threshold, against the latch NMOS, so the latch is made
+weak instead of the trees wide.
 
-.. list-table:: Static-flip sizing at the slow corner
+The sizes below come from ``python -m pulse_rails.study.sizing``, whose
+report is doc/reports/static_flip_sizing.md. That study ran ngspice on
+schematic netlists (no layout parasitics) at both locked corners, with 1 ns
+input edges and the levels read 20 ns later.
+
+.. list-table:: Sizing rule of each family
    :header-rows: 1
    :widths: 14 30 30 26
 
    * - Family
      - Tree devices (W/L, um)
      - Latch devices (W/L, um)
-     - Flip
-   * - 2N-2N2P
-     - 0.30/0.13, also in a three-high stack
+     - Smallest tree that flips at both corners
+   * - 2N-2N2P, one high (INV, BUF)
+     - 0.30/0.13
+     - PMOS and NMOS 0.30/0.13
+     - 0.15 um
+   * - 2N-2N2P, three high (full adder)
+     - 0.30/0.13
      - PMOS and NMOS 0.15/0.13
-     - tree pulls to VSS against the latch PMOS
+     - 0.30 um (0.50 um against a 0.30/0.13 latch)
    * - ECRL
      - 0.30/0.13
-     - PMOS 0.15/0.13
-     - tree pulls to VSS against the latch PMOS
-   * - PFAL
-     - 2.0/0.13, two high in the MUX2
-     - PMOS 0.15/0.13, NMOS 0.15/0.50 to 0.15/0.60
-     - tree pulls up from PC against the latch NMOS
+     - PMOS 0.30/0.13
+     - not run yet
+   * - PFAL (MUX2, two high)
+     - 2.0/0.13
+     - NMOS 0.15/0.50, PMOS 0.15/0.30
+     - 2 um, also with 10 fF on each output
 
-These are planned sizes. The static-flip bench that confirms them on the
-extracted netlists at both corners is not built yet and stands on the
-pending list (signoff/pending).
+Note that a long latch NMOS alone is not enough for PFAL. With latch NMOS
+0.15/0.50 or 0.15/0.60 and latch PMOS 0.15/0.13, 2 um trees flip at the slow
+corner but not at the typical one, where Y stops near 0.52 V, and 3 um trees
+are needed. Lengthening the latch PMOS to 0.30 um lets 2 um trees flip at
+both corners, so PFAL cells take that latch. A 0.15 um latch device is
+narrower than a contacted diffusion (0.30 um), so its Activ narrows under
+the gate. The inverter keeps 0.30 um everywhere, which flips with a large
+margin.
 
-Note that the typical corner (1.20 V, 25 C) must be checked as well as the
-slow one, because a PFAL flip gets harder as the temperature falls. An
-ngspice run of a bare latch and tree (10 fF per rail, no layout parasitics)
-flipped the 2 um MUX2 tree at the slow corner, after 15 to 20 ns, but not at
-the typical corner with either latch NMOS length. It flipped at both corners
-once the latch PMOS channel was lengthened to 0.30 um. The same run flipped
-the three-high 0.30 um stack against a 0.15/0.13 latch but not against a
-0.30/0.13 latch. The latch PMOS length of PFAL cells stays open until the
-bench has run.
+PFAL flips are slow: 3 to 10 ns unloaded at the slow corner and 10 to 13 ns
+with 10 fF, a large share of the 20 ns reference period. The study also saw
+that a fast input edge (10 to 100 ps) flips a latch that a slow edge cannot,
+so a static-flip bench must use slow edges. The static-flip bench on the
+extracted netlists, which will hold these sizes at every corner, is not built
+yet and stands on the pending list (signoff/pending).
 
 Tapless cells in sign-off
 -------------------------

@@ -1,10 +1,11 @@
 * pulse-rails static flip: PFAL MUX2 (Y = S ? B : A), PC held at VDD
-* point.spice sets the corner (.lib, .temp) and the parameters vdd, t_edge, w_tree,
-* w_latch_n, l_latch_n, w_latch_p and l_latch_p (widths and lengths in um).
+* point.spice sets the corner (.lib, .temp) and the parameters vdd, t_edge, t_window, rail_fraction,
+* w_tree, w_latch_n, l_latch_n, w_latch_p, l_latch_p (widths and lengths in um)
+* and c_load (fF on each output).
 
 .include point.spice
 
-.param t_switch=1n t_level=21n t_stop=21.5n
+.param t_switch=1n t_level={t_switch+t_edge+t_window} t_stop={t_level+0.5n}
 
 * supplies and inputs
 Vvss vss 0 0
@@ -35,17 +36,21 @@ XF2 f1 b_n y_n vss sg13_lv_nmos w={w_tree*1u} l=0.13u ng=1 m=1
 XF3 pc s_n f2 vss sg13_lv_nmos w={w_tree*1u} l=0.13u ng=1 m=1
 XF4 f2 a_n y_n vss sg13_lv_nmos w={w_tree*1u} l=0.13u ng=1 m=1
 
+* load on each output
+Cy y vss {c_load*1f}
+Cyn y_n vss {c_load*1f}
+
 * start in the state that B = 0 held, so that the path S.B alone pulls Y up
 .ic v(y)=0 v(y_n)={vdd}
 .tran 2p {t_stop}
 
-* levels 20 ns after the input switch
+* levels a window after the input edge
 .meas tran y_final find v(y) at={t_level}
 .meas tran y_n_final find v(y_n) at={t_level}
 
 * settle time from the input midpoint
-.meas tran y_last max par('time*(v(y) < 0.9*vdd)') to={t_level}
-.meas tran y_n_last max par('time*(v(y_n) > 0.1*vdd)') to={t_level}
+.meas tran y_last max par('time*(v(y) < (1-rail_fraction)*vdd)') to={t_level}
+.meas tran y_n_last max par('time*(v(y_n) > rail_fraction*vdd)') to={t_level}
 .meas tran y_settle param='y_last-t_switch-t_edge/2'
 .meas tran y_n_settle param='y_n_last-t_switch-t_edge/2'
 

@@ -1,0 +1,1 @@
+"""Studies that inform the template and are run by hand, outside the gating run."""
