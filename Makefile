@@ -4,17 +4,21 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 
-.PHONY: all gds views rules sizing test pytest signoff pending clean
+.PHONY: all gds views update-views rules sizing test pytest signoff pending clean
 
 all: gds views
 
 gds:
 	$(PYTHON) -m pulse_rails.layout.library --out build/gds
 
-# Committed views are rebuilt from the GDS and the cell table.
+# Views are built under build/, and sign-off compares them with the committed ones.
 views: gds
-	$(PYTHON) -m pulse_rails.views.lef --gds build/gds --out lef/pulse_rails.lef
-	$(PYTHON) -m pulse_rails.views.verilog --out verilog/pulse_rails.v
+	$(PYTHON) -m pulse_rails.views.lef --gds build/gds --out build/lef/pulse_rails.lef
+	$(PYTHON) -m pulse_rails.views.verilog --out build/verilog/pulse_rails.v
+
+update-views: views
+	cp build/lef/pulse_rails.lef lef/pulse_rails.lef
+	cp build/verilog/pulse_rails.v verilog/pulse_rails.v
 
 rules:
 	$(PYTHON) rules/extract_rules.py
@@ -24,7 +28,7 @@ sizing:
 	$(PYTHON) -m pulse_rails.study.sizing
 
 # Each step prints its wall time, which CI shows as a stage.
-test: gds
+test: views
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "== stage 'pytest' took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG); status=$$?; \
@@ -33,7 +37,7 @@ test: gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

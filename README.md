@@ -9,13 +9,13 @@ The cells follow the ECRL, 2N-2N2P and PFAL families of the thesis on adiabatic 
 On a fresh machine two commands do all the set-up and the work:
 
 ```
-make        # draw the cells into build/gds and rebuild the LEF and Verilog views
+make        # draw the cells into build/gds and build the LEF and Verilog views under build/
 make test   # pytest, then signoff run on what was just built
 ```
 
 `make` and `make test` expect a Python 3.11 virtual environment in `.venv` with the packages of pyproject.toml. `.ci/run` creates it (`python3 -m venv .venv && .venv/bin/pip install -e .`), then runs both commands and prints the open items and the time of each stage.
 
-Other targets: `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make sizing` reruns the static-flip sizing study (about a minute on 8 cores) and `make pending` prints the open items.
+Other targets: `make update-views` copies the views just built over the committed ones in lef/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make sizing` reruns the static-flip sizing study (about a minute on 8 cores) and `make pending` prints the open items.
 
 ## Sign-off
 
