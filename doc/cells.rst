@@ -93,3 +93,19 @@ The inverter is the circuit of the thesis on adiabatic logic for low-power integ
 Every device is 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly. The latch gates cross over to the opposite output through poly contacts in the channel between the NMOS and PMOS rows, and the source between them is widened so that both contacts keep their poly spacing. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
 
 The Verilog model evaluates whenever both rails of every input pair differ, whatever PC is, keeps its value while a pair is null, and drives its outputs only while PC is 1 (high impedance otherwise). PC at 1 stands for the cell's hold phase. With PC tied to 1 and legal inputs it is the static function that sign-off checks.
+
+Cells not drawn yet
+-------------------
+
+The rest of the plan's cells stand on the pending list until they are drawn:
+pr_pfal_mux2_1, pr_2n2n2p_fa_1, pr_tie_1, pr_cmos2dr_1, pr_dr2cmos_1,
+pr_2n2n2p_buf_1, pr_ecrl_inv_1, pr_pfal_nand2_1, pr_pfal_nor2_1 and
+pr_pfal_xor2_1.
+
+pr_cmos2dr_1 takes a static CMOS input, which never goes null, and every cell
+flips with PC at VDD. Its A must therefore be stable from the start of its
+PC's rise to the end of its PC's fall, not only while PC rises. A change
+inside that window would flip Y and Y_N in the middle of hold, while the next
+phase evaluates from them. The cell's Verilog model and its four-phase bench
+will carry this rule, and the bench will move A just outside both ends of the
+window.
