@@ -29,9 +29,9 @@ sizing:
 
 # Each step prints its wall time, which CI shows as a stage.
 test: views
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
 	echo "== stage 'pytest' took $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG); status=$$?; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "== stage 'signoff run' took $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest:

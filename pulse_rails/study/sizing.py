@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,6 +17,7 @@ BENCHES = ROOT / "benches" / "sizing"
 BUILD = ROOT / "build" / "sizing"
 REPORT = ROOT / "doc" / "reports" / "static_flip_sizing.md"
 INVERTER = ROOT / "spice" / "pr_2n2n2p_inv_1.spice"
+LIMITS = ROOT / "signoff" / "pulse_rails.limits.toml"
 
 KIT = "ihp-sg13g2"
 MODELS = Path("libs.tech") / "ngspice" / "models"
@@ -59,10 +61,14 @@ class Corner:
     temp: float
 
 
-CORNERS = (
-    Corner("typ_1p20V_25C", "tt", 1.20, 25),
-    Corner("slow_1p08V_125C", "ss", 1.08, 125),
-)
+def _locked_corners():
+    """The corners of the sign-off specification, typical first."""
+    with LIMITS.open("rb") as handle:
+        entries = tomllib.load(handle)["corner"]
+    return tuple(Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"]) for entry in entries)
+
+
+CORNERS = _locked_corners()
 
 
 @dataclass(frozen=True)
