@@ -166,6 +166,12 @@ row sees the two halves in parallel, about 10 ohm, in series with channels
 of several hundred ohms or more, so the track adds little to the adiabatic
 loss.
 
+The track's own load can be estimated from the technology LEF's Metal3
+figures: 0.50 um x 1.2e-5 pF/um2 of area plus 2 x 4.48e-5 pF/um of edge
+gives 0.096 fF per um of row. The tie bench of ``signoff run`` measures
+0.13 fF/um on the extracted fill and tap cells, which also counts the
+coupling to the rails and the via stack, against its 0.25 fF/um row.
+
 At 0.50 um the track is wide metal for Mn.e, which asks for 0.24 um of space
 beside a run longer than 1 um. It therefore also blocks the Metal3 routing
 tracks at 3.36 and 4.20 um, and 15 of the 18 Metal3 tracks of a row are left
