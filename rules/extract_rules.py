@@ -21,18 +21,35 @@ COLUMNS = "rule,value,unit,source"
 
 # Rules the generators read, in the deck's spelling
 RULES_USED = [
-    "Act.a", "Act.b", "Act.c",
-    "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
-    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.j",
+    "grid",
+    "Act.b",
+    "Gat.a", "Gat.b", "Gat.c",
+    "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f",
+    "M1.a", "M1.b", "M1.c", "M1.c1",
     "V1.a", "V1.b", "V1.c", "V1.c1",
-    "M2.a", "M2.b", "M2.c1", "M2.d",
-    "M3.a", "M3.b", "M3.c1", "M3.d",
-    "V2.a", "V2.b", "V2.c1",
-    "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1",
+    "M2.a", "M2.c", "M2.c1", "M2.d",
+    "V2.a", "V2.b", "V2.c", "V2.c1",
+    "M3.c", "M3.c1",
+    "NW.c", "NW.d", "NW.e",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
     "LU.a", "LU.b",
 ]
+
+
+
+class Stated(NamedTuple):
+    """A value that no rule outputs, kept in the values file and typed again in one script."""
+
+    key: str
+    script: str
+    pattern: re.Pattern
+    scale: float  # from the script's unit to um
+
+
+# The off-grid rule types its grid (GRID = 5.nm), so we take the values file's and compare.
+VALUES_ONLY = {
+    "grid": Stated("grid", "geometry/3_1_offgrid.drc", re.compile(r"^\s*GRID\s*=\s*(\d+(?:\.\d+)?)\.nm\b", re.M), 1e-3),
+}
 
 OUTPUT_CALL = re.compile(
     r"""\boutput\w*\(\s*(?:[\w.]+\s*,\s*)*"""
@@ -162,6 +179,29 @@ def unit_of(message):
     return "um"
 
 
+def rule_value(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ExtractError(f"{what}: value {value!r} is not a number")
+    return float(value)
+
+
+def value_only(name, deck, values, values_path, kit_root):
+    stated = VALUES_ONLY[name]
+    if stated.key not in values:
+        raise ExtractError(f"{name}: {values_path.name} has no {stated.key}")
+    value = rule_value(values[stated.key], f"{name} ({stated.key} in {values_path.name})")
+    script = deck / stated.script
+    if not script.is_file():
+        raise ExtractError(f"{name}: {script} is missing, so {stated.key} cannot be compared with it")
+    found = stated.pattern.findall(COMMENT_LINE.sub("", script.read_text(errors="replace")))
+    if len(found) != 1:
+        raise ExtractError(f"{name}: {stated.script} states it {len(found)} times, not once")
+    typed = float(found[0]) * stated.scale
+    if not math.isclose(typed, value, abs_tol=1e-12):
+        raise ExtractError(f"{name}: {stated.script} states {typed:g} um, but {values_path.name} has {value:g}")
+    return (name, repr(value), "um", values_path.relative_to(kit_root).as_posix())
+
+
 def extract(pdk_root, kit=KIT, rules=RULES_USED):
     """Rows of (rule, value, unit, source) for every rule in rules."""
     deck = deck_dir(kit, pdk_root)
@@ -173,6 +213,9 @@ def extract(pdk_root, kit=KIT, rules=RULES_USED):
     for name in rules:
         if any(row[0] == name for row in rows):
             raise ExtractError(f"rule {name} is listed twice")
+        if name in VALUES_ONLY:
+            rows.append(value_only(name, deck, values, values_path, kit_root))
+            continue
         if name not in outputs:
             raise ExtractError(f"rule {name}: no deck script under {deck} outputs it")
         key = value_key(name, values)
@@ -184,11 +227,7 @@ def extract(pdk_root, kit=KIT, rules=RULES_USED):
 
         # The values file has no Mn_c1, so M2.c1 and M3.c1 take the value their script states
         if key is not None:
-            value = values[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ExtractError(
-                    f"rule {name}: value {value!r} of {key} in {values_path.name} is not a number"
-                )
+            value = rule_value(values[key], f"rule {name} ({key} in {values_path.name})")
             origin = f"{values_path.name} has {key} = {value}"
         elif stated:
             value = stated[0][1]

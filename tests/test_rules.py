@@ -65,7 +65,7 @@ def test_table_matches_fresh_read_of_kit():
     assert [row[0] for row in fresh] == extractor.RULES_USED
 
     loaded = rule_table.rules(TABLE)
-    assert loaded == {name: float(value) for name, value, _, _ in fresh}
+    assert loaded == {name: rule_table.Rule(float(value), unit) for name, value, unit, _ in fresh}
 
 
 def test_check_passes_on_committed_table():
@@ -82,13 +82,15 @@ def test_header_says_generated():
 
 @pytest.mark.parametrize("rule, value, unit, script", [
     ("M1.b", 0.18, "um", "beol/5_16_metal1.drc"),
-    ("M2.b", 0.21, "um", "beol/5_17_metaln.drc"),
-    ("M3.a", 0.20, "um", "beol/5_17_metaln.drc"),
+    ("M2.a", 0.20, "um", "beol/5_17_metaln.drc"),
+    ("pSD.j", 0.30, "um", "sg13g2_maximal.drc"),
     ("V2.a", 0.19, "um", "beol/5_20_vian.drc"),
     ("M2.c1", 0.05, "um", "sg13g2_maximal.drc"),
-    ("Gat.e", 0.09, "um2", "sg13g2_maximal.drc"),
-    ("M1.j", 0.35, "ratio", "density.drc"),
+    ("M2.d", 0.144, "um2", "sg13g2_maximal.drc"),
     ("LU.a", 20.0, "um", "sg13g2_maximal.drc"),
+    ("V2.c1", 0.05, "um", "sg13g2_maximal.drc"),
+    ("V2.c", 0.005, "um", "beol/5_20_vian.drc"),
+    ("grid", 0.005, "um", "sg13g2_tech_default.json"),
 ])
 def test_rows_read_by_hand_from_kit(rule, value, unit, script):
     rows = {row[0]: row for row in table_rows(TABLE)}
@@ -142,7 +144,7 @@ def test_rule_missing_from_deck_scripts_fails(kit_copy, tmp_path):
     root, deck = kit_copy
     (deck / "sg13g2_maximal.drc").unlink()
     out = tmp_path / "out.csv"
-    fails_cleanly(run("--pdk-root", root, "--out", out), out, "Act.c")
+    fails_cleanly(run("--pdk-root", root, "--out", out), out, "Gat.c")
 
 
 # Values file
@@ -264,3 +266,93 @@ end
     root = small_deck(tmp_path, {"loops.drc": script}, "{}")
     deck = root / extractor.KIT / extractor.DECK
     assert sorted(extractor.read_outputs(deck)) == ["M1Fil.z", "M2.a", "M2Fil.z", "M3.a", "M4.a"]
+
+
+def test_density_limit_is_a_ratio():
+    [row] = extractor.extract(PDK_ROOT, rules=["M1.j"])
+    assert row[1:3] == ("0.35", "ratio")
+    assert row[3].endswith("density.drc")
+
+
+def test_area_rule_is_in_um2():
+    [row] = extractor.extract(PDK_ROOT, rules=["Gat.e"])
+    assert row[1:3] == ("0.09", "um2")
+
+
+# Grid
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"grid": 0.005,', '"grid": 0.01,', ["grid", "states 0.005"]),
+    ('"grid": 0.005,', '"grid": "5nm",', ["grid", "not a number"]),
+    ('"grid": 0.005,', '', ["grid", "has no grid"]),
+], ids=["values-coarser", "string", "absent"])
+def test_grid_disagreeing_or_missing_fails(kit_copy, tmp_path, old, new, words):
+    root, deck = kit_copy
+    edit(deck / extractor.VALUES, old, new)
+    out = tmp_path / "out.csv"
+    fails_cleanly(run("--pdk-root", root, "--out", out), out, *words)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("GRID = 5.nm", "GRID = 10.nm", ["grid", "states 0.01"]),
+    ("GRID = 5.nm", "GRID = 5.um", ["grid", "0 times"]),
+], ids=["script-coarser", "script-unreadable"])
+def test_grid_typed_in_the_off_grid_rule_is_compared(kit_copy, tmp_path, old, new, words):
+    root, deck = kit_copy
+    edit(deck / "geometry" / "3_1_offgrid.drc", old, new)
+    out = tmp_path / "out.csv"
+    fails_cleanly(run("--pdk-root", root, "--out", out), out, *words)
+
+
+def test_grid_without_the_off_grid_rule_fails(kit_copy, tmp_path):
+    root, deck = kit_copy
+    (deck / "geometry" / "3_1_offgrid.drc").unlink()
+    out = tmp_path / "out.csv"
+    fails_cleanly(run("--pdk-root", root, "--out", out), out, "grid", "missing")
+
+
+# Loader
+
+def loader_table(tmp_path, text):
+    path = tmp_path / "table.csv"
+    path.write_text(text)
+    return path
+
+
+HEADER = "rule,value,unit,source\n"
+
+
+def test_loader_reads_values_and_units(tmp_path):
+    path = loader_table(tmp_path, HEADER + "M1.b,0.18,um,deck\nM2.d,0.144,um2,deck\n")
+    assert rule_table.rules(path) == {"M1.b": (0.18, "um"), "M2.d": (0.144, "um2")}
+
+
+@pytest.mark.parametrize("body, words", [
+    ("M1.b,0.18,um,deck\nM1.b,0.19,um,deck\n", "M1.b is listed twice"),
+    ("M1.b,,um,deck\n", "M1.b has no value"),
+    ("M1.b,wide,um,deck\n", "not a number"),
+    ("M1.b,inf,um,deck\n", "not finite"),
+    ("M1.b,0.18,nm,deck\n", "unit 'nm'"),
+    ("M1.b,0.18,,deck\n", "unit ''"),
+    ("", "holds no rows"),
+], ids=["duplicate", "empty", "garbled", "infinite", "unknown-unit", "no-unit", "no-rows"])
+def test_loader_rejects_bad_rows(tmp_path, body, words):
+    with pytest.raises(rule_table.RuleError, match=words):
+        rule_table.rules(loader_table(tmp_path, HEADER + body))
+
+
+def test_loader_needs_its_columns(tmp_path):
+    with pytest.raises(rule_table.RuleError, match="no column unit"):
+        rule_table.rules(loader_table(tmp_path, "rule,value,source\nM1.b,0.18,deck\n"))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("height,7.56,um,", "height,7.56,um2,", "height is a length"),
+    ("height,7.56,um,", "height,,um,", "height has no value"),
+    ("rail_width,0.44,um,", "height,0.44,um,", "height is listed twice"),
+], ids=["area", "empty", "duplicate"])
+def test_template_loader_rejects_bad_rows(tmp_path, old, new, words):
+    text = rule_table.TEMPLATE.read_text()
+    assert text.count(old) == 1
+    with pytest.raises(rule_table.RuleError, match=words):
+        rule_table.template(loader_table(tmp_path, text.replace(old, new)))

@@ -5,9 +5,11 @@ from pathlib import Path
 import gdstk
 
 from .. import layers
-from ..rules import rules, template
+from ..rules import RuleError, rules, template
 
-GRID = 5  # nm, the kit's manufacturing grid
+
+class LayoutError(Exception):
+    pass
 
 
 def nm(microns):
@@ -15,26 +17,51 @@ def nm(microns):
 
 
 class Rules:
-    """Rule values and template numbers in nm, looked up by the kit's rule names."""
+    """Rule values and template numbers in nm, looked up by the kit's rule names.
+
+    Every lookup is recorded in read, so that a test can hold the rule table to
+    exactly the rules that the generators use.
+    """
 
     def __init__(self, rule_table=None, template_table=None):
-        self.rule = {name: nm(value) for name, value in (rule_table or rules()).items()}
+        self.table = rule_table if rule_table is not None else rules()
         self.row = {name: nm(value) for name, value in (template_table or template()).items()}
+        self.read = set()
 
-    def __getitem__(self, name):
+    def _rule(self, name, unit):
         try:
-            return self.rule[name]
+            rule = self.table[name]
         except KeyError:
             raise KeyError(f"rule {name} is not in the rule table") from None
+        if rule.unit != unit:
+            raise RuleError(f"rule {name} is read as {unit}, but the rule table gives it in {rule.unit}")
+        self.read.add(name)
+        return rule.value
+
+    def __getitem__(self, name):
+        """A length in nm."""
+        return nm(self._rule(name, "um"))
+
+    def area(self, name):
+        """An area in nm2."""
+        return round(self._rule(name, "um2") * 1e6)
+
+    @property
+    def grid(self):
+        return self["grid"]
 
 
-def snap_up(value, step=GRID):
+def snap_up(value, step):
     return -(-value // step) * step
 
 
+def snap_down(value, step):
+    return value // step * step
+
+
 class Canvas:
-    def __init__(self, name, width, height):
-        self.name, self.width, self.height = name, width, height
+    def __init__(self, name, width, height, grid):
+        self.name, self.width, self.height, self.grid = name, width, height, grid
         self.shapes = []  # (layer, x0, y0, x1, y1)
         self.labels = []  # (layer, text, x, y)
 
@@ -42,8 +69,8 @@ class Canvas:
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         for value in (x0, y0, x1, y1):
-            if value % GRID:
-                raise ValueError(f"{self.name}: {value} nm is off the {GRID} nm grid on {layer}")
+            if value % self.grid:
+                raise LayoutError(f"{self.name}: {value} nm is off the {self.grid} nm grid on {layer}")
         self.shapes.append((layer, x0, y0, x1, y1))
 
     def centred(self, layer, x, y, width, height):
@@ -57,7 +84,7 @@ class Canvas:
         drawing, pin, label = layers.ROUTING[metal]
         self.rect(drawing, x0, y0, x1, y1)
         self.rect(pin, x0, y0, x1, y1)
-        self.label(label, text, (x0 + x1) // 2 // GRID * GRID, (y0 + y1) // 2 // GRID * GRID)
+        self.label(label, text, snap_down((x0 + x1) // 2, self.grid), snap_down((y0 + y1) // 2, self.grid))
 
     def cell(self):
         cell = gdstk.Cell(self.name)

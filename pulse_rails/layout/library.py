@@ -5,8 +5,8 @@ from pathlib import Path
 
 from .. import layers
 from ..cells import BY_NAME, CELLS
-from .draw import GRID, Rules, snap_up
-from .row import frame, side_margin, site_count
+from .draw import LayoutError, Rules, snap_down, snap_up
+from .row import check_zones, edges, frame, side_margin, site_count
 
 
 class Kit:
@@ -22,7 +22,7 @@ class Kit:
         self.pad_gap = 2 * (r["Gat.a"] // 2 + r["Gat.b"] + r["Cnt.d"] + r["Cnt.a"] // 2)
         self.pin_width = r["V1.a"] + 2 * r["V1.c"]
         self.pin_length = r["V1.a"] + 2 * r["V1.c1"]
-        self.line = r["Cnt.a"]
+        self.line = max(r["M1.a"], r["Cnt.a"] + 2 * r["M1.c"])
         self.endcap = r["M1.c1"]
 
     def contact_at(self, canvas, x, y):
@@ -46,13 +46,26 @@ class Kit:
     def via_stack_to_track(self, canvas, x, y):
         """Metal1 to the Metal3 power-clock track through Via1 and Via2 at one point."""
         r = self.r
-        via = r["V1.a"]
-        canvas.centred(layers.VIA1, x, y, via, via)
-        canvas.centred(layers.METAL1, x, y, via + 2 * r["V1.c"], via + 2 * r["V1.c1"])
-        width = via + 2 * r["V1.c"]
-        length = max(snap_up(-(-r["M2.d"] * 1000 // width)), via + 2 * r["M2.c1"])
-        canvas.centred(layers.METAL2, x, y, width, snap_up(length, 10))
-        canvas.centred(layers.VIA2, x, y, r["V2.a"], r["V2.a"])
+        step = 2 * r.grid
+        via1, via2 = r["V1.a"], r["V2.a"]
+
+        # Abutted cells may put their own stacks right at the shared side.
+        for cut, space, rule in ((via1, r["V1.b"], "V1.b"), (via2, r["V2.b"], "V2.b")):
+            if x - cut // 2 < space // 2 or canvas.width - (x + cut - cut // 2) < space // 2:
+                raise LayoutError(f"{canvas.name}: via at x = {x} nm is closer to a side than half of {rule}")
+
+        # Via1 in its Metal1 landing
+        canvas.centred(layers.VIA1, x, y, via1, via1)
+        canvas.centred(layers.METAL1, x, y, via1 + 2 * r["V1.c"], via1 + 2 * r["V1.c1"])
+
+        # Metal2 enclosing both cuts, long in y, large enough for M2.d
+        width = snap_up(max(r["M2.a"], via1 + 2 * r["M2.c"], via2 + 2 * r["V2.c"]), step)
+        length = max(via1 + 2 * r["M2.c1"], via2 + 2 * r["V2.c1"], -(-r.area("M2.d") // width))
+        canvas.centred(layers.METAL2, x, y, width, snap_up(length, step))
+
+        # Via2 in its Metal3 landing, which merges with the track
+        canvas.centred(layers.VIA2, x, y, via2, via2)
+        canvas.centred(layers.METAL3, x, y, via2 + 2 * r["M3.c"], via2 + 2 * r["M3.c1"])
 
     def pin_column(self, x):
         offset, pitch = self.r.row["pin_x_offset"], self.r.row["pin_x_pitch"]
@@ -78,7 +91,7 @@ def tap(r, name):
     canvas = frame(r, name, site_count(r, r.row["tap_width"]))
     tie_strip(kit, canvas, r.row["height"], canvas.width)
     tie_strip(kit, canvas, 0, canvas.width)
-    half = max(kit.diffusion_width // 2 + r["pSD.c1"], snap_up(-(-r["pSD.a"] // 2)))
+    half = edges(r).tie_psd
     # past the sides too, so that the tie at a row's end keeps its enclosure
     canvas.rect(layers.PSD, -r["pSD.c1"], -half, canvas.width + r["pSD.c1"], half)
     return canvas
@@ -113,19 +126,20 @@ def inv_2n2n2p(r, name):
     extension = kit.contact // 2 + r["Cnt.c"]
     length = columns["d4"] + 2 * extension
     sites = site_count(r, length + 2 * side_margin(r))
-    shift = (sites * row["site_width"] - columns["d4"]) // 2 // GRID * GRID
+    shift = snap_down((sites * row["site_width"] - columns["d4"]) // 2, r.grid)
     x = {key: value + shift for key, value in columns.items()}
     canvas = frame(r, name, sites)
 
     # NMOS strip
-    n_bottom, n_top = row["nmos_bottom"], row["nmos_bottom"] + width_n
+    edge = edges(r)
+    n_bottom, n_top = edge.nmos_bottom, edge.nmos_bottom + width_n
     n_mid = (n_bottom + n_top) // 2
     canvas.rect(layers.ACTIV, x["d0"] - extension, n_bottom, x["d4"] + extension, n_top)
     for key in ("d0", "d1", "d2", "d3", "d4"):
         kit.diffusion_contact(canvas, x[key], n_mid)
 
     # PMOS strip
-    p_bottom, p_top = row["pmos_bottom"], row["pmos_bottom"] + width_p
+    p_bottom, p_top = edge.pmos_bottom, edge.pmos_bottom + width_p
     p_mid = (p_bottom + p_top) // 2
     canvas.rect(layers.ACTIV, x["d1"] - extension, p_bottom, x["d3"] + extension, p_top)
     for key in ("d1", "d2", "d3"):
@@ -171,6 +185,7 @@ def inv_2n2n2p(r, name):
         canvas.pin("Metal1", port, min(x0, far), y - half, max(x1, far), y + half)
     for port, box in pins.items():
         canvas.pin("Metal1", port, *box)
+    check_zones(r, canvas)
     return canvas
 
 
