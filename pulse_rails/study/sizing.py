@@ -30,7 +30,11 @@ SLOW_EDGE_NS = 5.0
 HAND_EDGE_NS = 0.01
 WINDOW_NS = 20.0
 RAIL_FRACTION = 0.1
-HAND_FACTOR = 2.0
+# The estimate only leaves time out, so the simulation can't be faster than it. Above
+# 2.5 the left-out tail would be longer than the two estimated phases and a half
+# together, and the estimate would no longer explain the flip. Either bound
+# breaks when the simulated time is halved or doubled from the 1.87 of the run.
+HAND_BAND = (1.0, 2.5)
 
 FLIP_FIGURES = ("y_final", "y_n_final", "y_settle", "y_n_settle")
 HAND_FIGURES = ("vdd", "i_fall", "i_rise", "c_fall", "c_rise", "t_fall", "t_rise")
@@ -240,12 +244,12 @@ def monotonic(outcomes):
     return True
 
 
-def within_factor(simulated, estimate, factor=HAND_FACTOR):
+def within_band(simulated, estimate, band=HAND_BAND):
     for name, value in (("simulated", simulated), ("estimate", estimate)):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{name} time {value!r} is not a positive number")
-    ratio = simulated / estimate
-    return 1 / factor <= ratio <= factor
+    low, high = band
+    return low <= simulated / estimate <= high
 
 
 # runs
@@ -399,7 +403,7 @@ def hand_check(flip_figures, bias):
     integrated = bias["t_fall"] + bias["t_rise"]
     simulated = flip_figures["y_settle"]
     return dict(bias, midpoint=midpoint, integrated=integrated, simulated=simulated,
-                ratio=simulated / integrated, agrees=within_factor(simulated, integrated))
+                ratio=simulated / integrated, agrees=within_band(simulated, integrated))
 
 
 # report
@@ -542,11 +546,14 @@ def render_report(study):
         ["simulated over estimate", f"{hand['ratio']:.2f}"],
     ]
     lines += _table(["figure", "value"], rows)
-    verdict = "agree" if hand["agrees"] else "do NOT agree"
+    low, high = HAND_BAND
+    verdict = "inside" if hand["agrees"] else "OUTSIDE"
     lines += [
         "",
-        f"The simulation and the integrated estimate {verdict} within a factor of "
-        f"{HAND_FACTOR:g} at VDD = {vdd:.2f} V.",
+        f"At VDD = {vdd:.2f} V the simulated time over the estimate is {verdict} the band of "
+        f"{low:g} to {high:g}. The estimate only leaves time out, so the ratio can't fall below "
+        f"{low:g}. Above {high:g} the left-out tail would be longer than the two estimated phases "
+        "and a half together. Halving or doubling the simulated time takes the ratio out of the band.",
         "",
     ]
     return "\n".join(lines)
@@ -572,7 +579,7 @@ def main(argv=None):
     arguments.report.write_text(render_report(study))
     print(f"sizing: wrote {arguments.report}")
     if not study.hand["agrees"]:
-        print("sizing: the hand check is outside a factor of 2", file=sys.stderr)
+        print(f"sizing: the hand check is outside the band {HAND_BAND}", file=sys.stderr)
         return 1
     return 0
 

@@ -325,4 +325,4 @@ The drawn inverter at tt is flipped once more with a 10 ps edge, so that its set
 | simulated, input middle to Y at 0.9 VDD | 104.0 ps |
 | simulated over estimate | 1.87 |
 
-The simulation and the integrated estimate agree within a factor of 2 at VDD = 1.20 V.
+At VDD = 1.20 V the simulated time over the estimate is inside the band of 1 to 2.5. The estimate only leaves time out, so the ratio can't fall below 1. Above 2.5 the left-out tail would be longer than the two estimated phases and a half together. Halving or doubling the simulated time takes the ratio out of the band.
