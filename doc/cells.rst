@@ -90,7 +90,7 @@ The inverter is the circuit of the thesis on adiabatic logic for low-power integ
      - VSS
      - 0.30/0.13
 
-Every device is 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly. The latch gates cross over to the opposite output through poly contacts in the channel between the NMOS and PMOS rows, and the source between them is widened so that both contacts keep their poly spacing. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
+Every device is 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
 
 The Verilog model evaluates whenever both rails of every input pair differ, whatever PC is, keeps its value while a pair is null, and drives its outputs only while PC is 1 (high impedance otherwise). PC at 1 stands for the cell's hold phase. With PC tied to 1 and legal inputs it is the static function that sign-off checks.
 

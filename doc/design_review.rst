@@ -13,6 +13,13 @@ A severity of high means that the plan as written could not meet a
 requirement or its own acceptance. Medium means that a figure or limit could
 not be met as stated, although the library would still work.
 
+The figures in the failing cases of this first review are the reviewers'
+own. They ran them on this machine while reading the plan, and they are
+written up in the review of the first plan (Design review of the first
+plan). No run of this project made them, and each row says so. Where a run
+of the project has since measured the same thing, the row names that run
+beside the reviewers' figure.
+
 Several covering tests belong to parts of the library that are not built yet.
 Each of those stands on the pending list (signoff/pending) until its part
 lands, and the last column names the part that will build it.
@@ -33,7 +40,8 @@ lands, and the last column names the part that will build it.
        The outputs are never high impedance, so a three-state Liberty model
        (``three_state : "!PC"``) fails the logic check on one rail or the
        other, the PC enable arc comes out near -4 ns, and no driver-off
-       capacitance can be measured.
+       capacitance can be measured. These are the reviewers' figures. No
+       run of this project has measured them yet.
      - high
      - Sign-off sees every logic cell in static mode. PC is a bias port at
        VDD, Liberty holds dual-rail functions and data arcs only, and there
@@ -51,7 +59,7 @@ lands, and the last column names the part that will build it.
        0. The latch keeps Y = 0 and Y_N = 1.2 V, but a combinational model
        switches Y to 1 as A crosses 0.6 V and so races the next stage's
        evaluate in a block simulation. Sign-off never applies the null pair
-       because of ``legal = "A ^ A_N"``.
+       because of ``legal = "A ^ A_N"``. The voltages are the reviewers'.
      - high
      - The Verilog model is a latch. It keeps its value while any input
        pair is null and leaves its outputs at z while PC is low (see S1 for
@@ -66,7 +74,12 @@ lands, and the last column names the part that will build it.
        between 0.10 and 0.45 V for tree widths from 0.15 to 4 um and flips
        only at 6 um. Eight 6 um devices would make the MUX2 about 20 um wide
        and put 18 to 24 fF on S. The full adder's three-high stack already
-       flips at 0.30 um, so the MUX2 is the harder cell.
+       flips at 0.30 um, so the MUX2 is the harder cell. These are the
+       reviewers' figures. Our sizing study (``make sizing``, report in
+       doc/reports/static_flip_sizing.md) ran the same MUX2 on schematic
+       netlists and found Y between 0.096 and 0.445 V at the slow corner for
+       trees of 0.15 to 4 um, with the first flip at 6 um at both corners.
+       Its three-high stack flips at 0.30 um against a 0.15/0.13 latch.
      - high
      - PFAL latch NMOS get a long channel (0.5 to 0.6 um). Our sizing study
        found that this lets 2 um trees flip at the slow corner but not at the
@@ -87,7 +100,9 @@ lands, and the last column names the part that will build it.
        0.2 to 0.3 s to start with the PSP models, 0.17 to 0.35 s a point for
        an inverter and about 2 s a point for a 36-device netlist. Three
        corners take 36 to 93 minutes on 2 cores, and sign-off, place and
-       route and the kit-cell decks add more than 40 minutes to CI.
+       route and the kit-cell decks add more than 40 minutes to CI. The
+       times are the reviewers'. The project's own calibration comes with
+       the characteriser.
      - high
      - No PC arcs (R1), 5 by 5 tables, one ngspice session a table looping
        with ``alter``, the slowest side state chosen by a pre-scan at the
@@ -107,7 +122,8 @@ lands, and the last column names the part that will build it.
        moved gate's Metal3 pin joins another phase's track while the
        database keeps the old net. The routed LVS then shorts PC0 to PC1 and
        the phases deck reports the planted wrong-phase fault, made by the
-       flow itself.
+       flow itself. This is the reviewers' OpenROAD run. The project has no
+       block yet.
      - high
      - Our placement script places pr_tap_1 first, at both row ends and at
        the template's pitch, and reserves those sites. It then puts each
@@ -122,7 +138,8 @@ lands, and the last column names the part that will build it.
        at its offset and staggers alternate rows at twice the distance, so
        in a block of 50 um rows the first 19 um of every row lie 39 um from
        a substrate tie, and rows 1, 3 and 5 get no tap. The kit's latch-up
-       rules then fail in the routed DRC and the untied wells fail LVS.
+       rules then fail in the routed DRC and the untied wells fail LVS. This
+       is the reviewers' OpenROAD run.
      - high
      - Taps go at both row ends and at most every 2 x min(LU.a, LU.b) less
        the tap's width and its tie's inset, which is 38.88 um (Row
@@ -136,7 +153,7 @@ lands, and the last column names the part that will build it.
        a micron of Metal2. In the block the router takes Y and Y_N of MUX2
        bit 0 along different tracks to different fan-outs (the NAND2 flag),
        which adds a micron or more to one rail and a mismatch of 10% or
-       more.
+       more. These are the reviewers' estimates, not an extraction.
      - medium
      - The balance rule is judged on cells, between taps and in abutment
        arrays. On the routed block every pair's mismatch is reported as a
@@ -152,6 +169,8 @@ lands, and the last column names the part that will build it.
        gate, three quarters of the 2.2 fJ that one fifth of the CMOS chain
        would allow. 2N-2N2P chains at tt draw 0.66 to 0.85 of the CMOS chain
        at 50 MHz (from minimum to static-flip sizing) and 0.49 at 10 MHz.
+       These are the reviewers' ngspice runs. The project's chain bench is
+       not built yet.
      - medium
      - None for the circuit, because the residue follows from the bulk tie
        that the requirements fix. The ratio is reported as a goal without a
@@ -167,7 +186,7 @@ lands, and the last column names the part that will build it.
        1.2e8 to 8.7e8 A/s, while both runs resampled on a 10 ps grid give
        5.3e4 and 9.3e6 A/s. The peak sits on the ideal corners of the
        trapezoid. Energy is not affected (scipy and ``.meas`` agree within
-       0.03%).
+       0.03%). These are the reviewers' runs.
      - medium
      - di/dt is taken over a stated bandwidth (resampled to a 10 ps grid
        and smoothed over 50 ps) and printed beside that bandwidth. The

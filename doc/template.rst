@@ -3,12 +3,16 @@ Row template
 
 Every row cell in pulse-rails has the same height, rails, wells, implants and
 power-clock track, so that any cell can abut any other and rows can be
-flipped to share their rails. The numbers live in rules/template.csv, which is
-the file the generators read (through ``pulse_rails.rules.template()``), and
-this page explains where each one comes from. Rule names are the kit's, as
-the rule table carries them, and every length is in um.
+flipped to share their rails. A few numbers are our own choices and live in
+rules/template.csv. Every other edge is computed from those choices and the
+kit's rules in ``edges()`` of pulse_rails/layout/row.py, so a change in the
+rule table moves the edges it fixes. Rule names are the kit's, as the rule
+table carries them, and every length is in um.
 
-.. list-table:: Template numbers
+Choices
+-------
+
+.. list-table:: rules/template.csv
    :header-rows: 1
    :widths: 18 8 74
 
@@ -38,39 +42,10 @@ the rule table carries them, and every length is in um.
      - 0.50
      - Carries the charging current of a long row with a small drop (see
        "Power-clock track").
-   * - nmos_bottom
-     - 0.60
-     - Leaves M1.b (0.18) between the VSS rail and the Metal1 over the
-       lowest diffusion contact.
-   * - nmos_top
-     - 3.00
-     - Makes the NMOS zone 2.40 um tall, enough for a 2 um PFAL tree device
-       as one finger.
    * - nwell_bottom
      - 4.62
-     - The same in every cell, so that wells merge across every abutment.
-       It stays 1.62 um from NMOS Activ, well above NW.d (0.31).
-   * - nwell_top
-     - 7.95
-     - 0.39 um past the top edge, so that the well overlaps the well of the
-       flipped row above and encloses the N+ tie under the VDD rail by NW.e
-       (0.24).
-   * - psd_bottom
-     - 4.62
-     - Lower pSD edge of the PMOS zone, on the NWell edge and 0.31 um below
-       PMOS Activ (pSD.c is 0.18).
-   * - psd_top
-     - 7.38
-     - Upper pSD edge. It stops pSD.d1 (0.03) short of the N+ tie under the
-       VDD rail and keeps 0.36 um from the flipped row's pSD (pSD.b is
-       0.31).
-   * - pmos_bottom
-     - 4.93
-     - The NWell edge plus NW.c (0.31).
-   * - pmos_top
-     - 7.00
-     - Leaves room for the Metal1 over the highest diffusion contact below
-       the VDD rail.
+     - The one edge between the NMOS and the PMOS zone. It sits high in the
+       row because the trees are NMOS and the latch PMOS are small.
    * - pin_x_offset
      - 0.24
      - The first pin column, half a site from the left edge.
@@ -81,6 +56,61 @@ the rule table carries them, and every length is in um.
      - 0.96
      - Two sites, enough for an N+ tie under VDD and a P+ tie under VSS
        with contacts to both rails.
+
+Edges from the rules
+--------------------
+
+The ties of pr_tap_1 lie on the rails, and their contacted Activ is
+Cnt.a + 2 Cnt.c = 0.30 um tall, so half a tie is t = 0.15 um. The P+ tie's
+pSD reaches s = max(t + pSD.c1, pSD.a / 2) = 0.18 um from the VSS rail's
+centre. H is the height, r half the rail width and e = max(pSD.c, pSD.i) the
+pSD enclosure of a PMOS gate. The NMOS and PMOS zones are the bands in which
+a logic cell may draw Activ, and ``check_zones()`` fails a cell whose Activ
+leaves them.
+
+.. list-table:: Edges computed by edges()
+   :header-rows: 1
+   :widths: 18 52 12
+
+   * - Edge
+     - Formula
+     - Value
+   * - nmos_bottom
+     - max(r + M1.b + M1.c1 - Cnt.c, s + max(pSD.d, pSD.j), t + Act.b)
+     - 0.48
+   * - nmos_top
+     - min(nwell_bottom - NW.d, psd_bottom - max(pSD.d, pSD.j))
+     - 4.31
+   * - pmos_bottom
+     - nwell_bottom + NW.c
+     - 4.93
+   * - pmos_top
+     - min(psd_top - e, H - r - M1.b - M1.c1 + Cnt.c, H - t - Act.b)
+     - 7.08
+   * - psd_bottom
+     - pmos_bottom - e
+     - 4.63
+   * - psd_top
+     - H - t - pSD.d1
+     - 7.38
+   * - nwell_top
+     - H + t + NW.e
+     - 7.95
+   * - NWell past each side
+     - NW.e
+     - 0.24
+
+Three terms bind today. pSD.j keeps the lowest NMOS gate 0.30 um from the P+
+tie's pSD under VSS, NW.d keeps NMOS Activ off the NWell, and pSD.i makes
+the pSD enclosure of a PMOS gate 0.30 um rather than pSD.c. The M1.b term
+leaves the Metal1 over the lowest diffusion contact M1.b from the rail. The
+test file tests/test_layout.py changes each of NW.c, NW.d, NW.e, pSD.c,
+pSD.d1 and M1.b in a copy of the rule table and checks every edge and the
+drawn shapes of pr_tap_1 and pr_2n2n2p_inv_1 against a hand calculation.
+
+The pSD of the flipped row above starts as far above the VDD rail's centre
+as ours stops below it, so the two leave 2 (t + pSD.d1) = 0.36 um between
+them, and ``edges()`` fails when that is under pSD.b (0.31).
 
 Cross-section of a row
 ----------------------
@@ -96,33 +126,35 @@ since logic cells reach VDD and VSS through the taps.
       7.56   ===================================   VDD rail, Metal1 (7.34 to 7.78)
                    N+ tie (7.41 to 7.71)
       7.38   . . . . . . . . . . . . . . . . . .   pSD top
-      7.00   +---------------------------------+   PMOS Activ top
+      7.08   +---------------------------------+   PMOS zone top
              |            PMOS zone            |
-      4.93   +---------------------------------+   PMOS Activ bottom
-      4.62   - - - - - - - - - - - - - - - - - -   NWell and pSD bottom
-                                                   channel (3.00 to 4.93)
+      4.93   +---------------------------------+   PMOS zone bottom
+      4.63   . . . . . . . . . . . . . . . . . .   pSD bottom
+      4.62   - - - - - - - - - - - - - - - - - -   NWell bottom
+      4.31   +---------------------------------+   NMOS zone top
+             |                                 |
       3.78   ###################################   PC track, Metal3 (3.53 to 4.03)
-      3.00   +---------------------------------+   NMOS Activ top
              |            NMOS zone            |
-      0.60   +---------------------------------+   NMOS Activ bottom
+      0.48   +---------------------------------+   NMOS zone bottom
       0.00   ===================================   VSS rail, Metal1 (-0.22 to 0.22)
-                   P+ tie, centred on the rail
+                   P+ tie (-0.15 to 0.15), pSD to 0.18
 
-The channel between the two zones holds the gate contacts, which must keep
-Cnt.e (0.14) from Activ, so they lie between 3.14 and 4.79 um. It also holds
-the Metal1 signal pins and the Via1 and Via2 stacks that bring PC down from
-the track to the diffusion below it. Four Metal1 routing tracks (3.36, 3.78,
-4.20 and 4.62 um) cross the channel.
-
-Note that the N+ tie under VDD has no slack. A contacted tie needs 0.30 um of
-Activ (Cnt.a 0.16 plus Cnt.c 0.07 on each side), and pSD.d1 below it and
-NW.e above it leave exactly 7.41 to 7.71 um. The P+ tie under VSS is easy,
-because the nearest N+ Activ is the NMOS zone at 0.60 um.
+Note that the N+ tie under VDD has no slack. Its 0.30 um of Activ fits
+exactly between pSD.d1 below and NW.e above, from 7.41 to 7.71 um. The P+ tie
+under VSS is easy, because the nearest N+ Activ is the NMOS zone at 0.48 um.
 
 The row above is flipped, so its NWell (7.17 to 10.50 um in our coordinates)
-overlaps ours, and its pSD starts at 7.74 um, 0.36 um above our pSD top. The
-top row of a block has no row above it, so its NWell reaches 0.39 um past the
-core edge.
+overlaps ours, and its pSD starts at 7.74 um. The top row of a block has no
+row above it, so its NWell reaches 0.39 um past the core edge.
+
+A zone is room that a cell may use, not where it must put its devices. The
+inverter's 0.30 um devices sit at the bottom of each zone (NMOS 0.48 to 0.78
+um, PMOS 4.93 to 5.23 um). Its gate contacts lie in the NMOS zone above the
+NMOS Activ, at y = 1.68 um for A and A_N and at 2.31 and 2.79 um for the
+cross-coupled gates, and keep well over Cnt.e from any Activ. The A and A_N
+pins span 1.39 to 1.97 um, and the Y and Y_N strips run from the NMOS drains
+up to the PMOS drains (0.50 to 5.21 um). The Via1 and Via2 stack that brings
+PC down from the track to the PMOS sources stands at the track's height.
 
 Power-clock track
 -----------------
@@ -258,8 +290,9 @@ middle and the output at both ends.
     PMOS                             Y [Y_N] PC  [Y] Y_N
 
 The eight tree devices are 2.0/0.13 um, the width chosen for the static flip
-at the slow corner (see the last section). They fit the 2.40 um NMOS zone as
-single fingers with 0.40 um to spare. The two latch NMOS share the
+at the slow corner (see the last section). They fit the NMOS zone (0.48 to
+4.31 um) as single fingers, with room above them for the gate contacts. The
+two latch NMOS share the
 output contacts of the trees and one VSS contact between them. They are
 0.15 um wide with a 0.50 um channel, so the strip narrows there. The latch
 PMOS (0.15/0.13 um) sit above them in the same poly columns.
@@ -273,11 +306,12 @@ design review's 18 to 24 fF for 12 um of gate on S, that is about 6 to 8 fF
 on S and S_N and 3 to 4 fF on A, A_N, B and B_N. The cell table will give the
 characterised values.
 
-In a 3.78 um row with the same clearances at the rails (0.60 um at the
-bottom, 0.56 um at the top), a 2 um NMOS reaches 2.60 um. NW.d and NW.c
-(0.31 each) then put the lowest PMOS Activ at 3.22 um, which is also the
-highest it may reach. There is no room for the latch PMOS, so the trees
-would have to fold into 1 um fingers, with 16 tree columns instead of 8.
+In a 3.78 um row with the same formulas, a 2 um NMOS from 0.48 um reaches
+2.48 um. NW.d and NW.c (0.31 each) then put the lowest PMOS Activ at 3.10 um,
+and the pSD enclosure under the N+ tie stops it at 3.30 um. That is 0.20 um,
+less than a contacted diffusion, so there is no room for the latch PMOS, and
+the trees would have to fold into 1 um fingers, with 16 tree columns instead
+of 8.
 
 2N-2N2P full adder
 ~~~~~~~~~~~~~~~~~~
@@ -294,7 +328,7 @@ the tree on CO is the same function of the complements. All tree devices are
 At 0.30 um two rows of devices fit in the NMOS zone, an upper row at the top
 of the zone and a lower row at its bottom, with the lower row's gate contacts
 between them. A column whose two rows have the same gate has one poly line,
-contacted in the channel. Elsewhere the poly is split. Each sum tree takes an
+contacted between the rows. Elsewhere the poly is split. Each sum tree takes an
 Euler path through six of its eight devices, and its other two (both B_N)
 sit as single devices in the lower row below a latch, wired back to their
 nodes in Metal1.
@@ -346,7 +380,7 @@ busiest columns. Counting Metal1 tracks on the kit's 0.42 um grid that clear
 a 0.44 um rail by M1.b, a 3.78 um row has six (0.84 to 2.94 um), or nine at
 the minimum pitch of 0.34 um. That is not enough even for the input rails
 plus the outputs. A 7.56 um row has fifteen (0.84 to 6.72 um), and the ones
-over the channel and over the PMOS zone, which holds only four small latch
+above the trees and over the PMOS zone, which holds only four small latch
 PMOS, are nearly free. So the template takes the height of two kit rows.
 
 Static-flip sizing
@@ -399,12 +433,15 @@ narrower than a contacted diffusion (0.30 um), so its Activ narrows under
 the gate. The inverter keeps 0.30 um everywhere, which flips with a large
 margin.
 
-PFAL flips are slow: 3 to 10 ns unloaded at the slow corner and 10 to 13 ns
-with 10 fF, a large share of the 20 ns reference period. The study also saw
-that a fast input edge (10 to 100 ps) flips a latch that a slow edge cannot,
-so a static-flip bench must use slow edges. The static-flip bench on the
-extracted netlists, which will hold these sizes at every corner, is not built
-yet and stands on the pending list (signoff/pending).
+PFAL flips are slow. With the chosen latch and 2 um trees the study's MUX2
+settles in 2.74 ns at the typical corner and 5.66 ns at the slow one, and in
+6.0 and 13.1 ns with 10 fF on each output, a large share of the 20 ns
+reference period. The study ran every variant's smallest flipping width and
+the width below it again with 5 ns input edges, and none of the 56 points
+changed its outcome, so 1 ns edges do not flip a latch that slow edges would
+not. The static-flip bench on the extracted netlists, which will hold these
+sizes at every corner, is not built yet and stands on the pending list
+(signoff/pending).
 
 Tapless cells in sign-off
 -------------------------

@@ -38,5 +38,5 @@ The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROA
 | lef/, verilog/ | committed views, generated |
 | benches/ | ngspice benches run by signoff |
 | signoff/ | sign-off configuration, locked limits copy, open items |
-| tests/ | pytest suites, with cases/ (our own inputs), fixtures/ (files from elsewhere) and faults/ (deliberate-bug patches) |
+| tests/ | pytest suites, with cases/ (our own inputs) and faults/ (deliberate-bug patches) |
 | doc/ | template, design review, reports |
