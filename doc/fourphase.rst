@@ -1,0 +1,311 @@
+Four-phase bench
+================
+
+The four-phase bench runs a logic cell from its extracted netlist in ngspice
+with the power clock that it will see in a block, and compares both output
+rails with the cell's Verilog model at one sample in every phase. It is the
+``fourphase`` bench of signoff/pulse_rails.toml, and the specification row
+``fourphase_agreement`` holds its count of disagreements at zero at every
+corner. The code is pulse_rails/benches/fourphase.py.
+
+Timeline
+--------
+
+Four trapezoidal power clocks PC0 to PC3 have a period T of 20 ns and are
+shifted by T/4, so each phase lasts 5 ns. Every ramp takes a whole phase. It
+is straight in the middle, and its first and last 20% are rounded into
+quadratic knees so that the source has no step in slope. The cell under test
+sits on PC1.
+
+Its inputs come from ideal neighbours on PC0. A true input rail follows PC0
+while its bit is 1 and stays at 0 V otherwise, and the complement does the
+opposite. A pair is therefore valid while PC0 is high and null (both rails
+low) while PC0 is low. Each output rail carries 10 fF (``LOAD_FF``), the study
+load of the Japanese energy comparison, and the first line of the log states
+it.
+
+The Verilog model (verilog/pulse_rails.v, the file that ``[library] verilog``
+names) runs in Icarus on the same timeline. Its PC is 1 only during PC1's
+hold, and its input pairs are valid only during PC0's hold, which is PC1's
+evaluate. The model must give data in hold and z (null) in the other three
+phases. For word n the phases of PC1 are, in ns from 20n:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PC1 phase
+     - time (ns)
+     - PC0 phase
+     - inputs in ngspice
+     - model PC
+     - model inputs
+     - expected
+   * - evaluate
+     - 5 to 10
+     - hold
+     - word n
+     - 0
+     - word n
+     - null
+   * - hold
+     - 10 to 15
+     - recover
+     - falling to null
+     - 1
+     - null
+     - data
+   * - recover
+     - 15 to 20
+     - wait
+     - null
+     - 0
+     - null
+     - null
+   * - wait
+     - 20 to 25
+     - evaluate
+     - rising to word n+1
+     - 0
+     - null
+     - null
+
+The words are a de Bruijn sequence over the cell's input combinations, so
+that every transition and every repeat appears. One input pair gets order 3
+and the inverter runs 0001011100 (A in ten periods, a 205 ns transient). Cells
+with more pairs get order 2, which gives 17 words for two pairs.
+
+Sample points
+-------------
+
+Both output rails are written out at every ngspice step, and one sample in
+each phase of PC1 is judged. For the first period the samples fall at:
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - sample
+     - time (ns)
+     - why there
+   * - evaluate
+     - PC1 has risen to 10% of VDD
+     - 5.894
+     - Later in evaluate the output that is going high follows PC1 past
+       VDD/2, while the model, whose PC stands for hold, still gives z.
+   * - hold
+     - 90% of the phase
+     - 14.500
+     - PC0 is at 3% of VDD, so the inputs are already null and the latch
+       alone keeps the data (review finding R2).
+   * - recover
+     - PC1 has fallen to 10% of VDD
+     - 19.106
+     - Earlier in recover the high output still follows PC1 down and is
+       above VDD/2.
+   * - wait
+     - middle of the phase
+     - 22.500
+     - Both outputs are low, and the next word is halfway up on the inputs.
+
+The 10% points follow from the knee. Inside it PC/VDD = x^2 / (2k (1 - k)) for
+a share x of the ramp and a knee of k = 0.2, so PC reaches 10% at
+x = sqrt(0.032) = 0.179, which is 894 ps into evaluate and 894 ps before the
+end of recover. The sources carry a point at
+exactly these times.
+
+A pair of rails is data when exactly one rail is above VDD/2, null when both
+are below, and an error otherwise. A model pair other than 10, 01 or zz is an
+error too, and an error never agrees. The bench prints three figures and
+writes everything else to fourphase.log in its work folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``samples``
+     - judged samples, one for each output pair in each phase of each word
+   * - ``worst_margin_mv``
+     - smallest distance of a judged rail from VDD/2, negative where the rail
+       is on the side that the model's value does not expect
+   * - ``disagreements``
+     - judged samples where ngspice and the model differ
+
+The bench exits with a message on stderr, and prints no figure, when ngspice,
+iverilog or vvp fails, the transient stops early, the model prints the wrong
+number of samples or no sample is judged.
+
+Running it
+----------
+
+Under sign-off the bench reads ``$SIGNOFF_HEADER`` (the corner's models and
+``.param vdd``) and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``:
+
+::
+
+    signoff sim signoff/pulse_rails.toml fourphase
+
+Standalone it takes a corner of signoff/pulse_rails.limits.toml and the
+netlists in build/extracted/, which ``signoff extract
+signoff/pulse_rails.toml`` writes:
+
+::
+
+    .venv/bin/python -m pulse_rails.benches.fourphase --cell pr_2n2n2p_inv_1 --corner typ_1p20V_25C
+
+It works in build/fourphase/CORNER/ unless ``--dir`` names another folder,
+and ``--model`` swaps in another Verilog file. Each cell gets a subfolder with
+its deck, the kit's .spiceinit with ``set num_threads=1``, rails.txt and the
+Icarus bench.
+
+Results
+-------
+
+The tables give V(Y) / V(Y_N) in volts at each judged sample of
+pr_2n2n2p_inv_1 with 10 fF on each rail. They come from the fourphase.log of
+the standalone command above at each corner.
+
+Typical corner (typ_1p20V_25C, VDD/2 = 0.600 V):
+
+====  =  =================  =================  =================  =================
+word  A  evaluate           hold               recover            wait
+====  =  =================  =================  =================  =================
+0     0  0.0063 / 0.0002    1.2000 / -0.0001   0.5523 / -0.0035   0.4932 / 0.0020
+1     0  0.4743 / 0.0002    1.2000 / -0.0001   0.5523 / -0.0035   0.4932 / 0.0020
+2     0  0.4743 / 0.0002    1.2000 / -0.0001   0.5523 / -0.0035   0.4214 / -0.0047
+3     1  0.0002 / -0.0298   -0.0001 / 1.2000   -0.0034 / 0.5522   -0.0047 / 0.4214
+4     0  -0.0299 / 0.0002   1.2000 / -0.0001   0.5523 / -0.0035   0.4214 / -0.0047
+5     1  0.0002 / -0.0298   -0.0001 / 1.2000   -0.0034 / 0.5522   0.0020 / 0.4932
+6     1  0.0002 / 0.4744    -0.0001 / 1.2000   -0.0034 / 0.5522   0.0020 / 0.4932
+7     1  0.0002 / 0.4744    -0.0001 / 1.2000   -0.0034 / 0.5522   -0.0047 / 0.4214
+8     0  -0.0299 / 0.0002   1.2000 / -0.0001   0.5523 / -0.0035   0.4932 / 0.0020
+9     0  0.4743 / 0.0002    1.2000 / -0.0001   0.5523 / -0.0035   0.4905 / -0.0007
+====  =  =================  =================  =================  =================
+
+Slow corner (slow_1p08V_125C, VDD/2 = 0.540 V):
+
+====  =  =================  =================  =================  =================
+word  A  evaluate           hold               recover            wait
+====  =  =================  =================  =================  =================
+0     0  0.0396 / 0.0002    1.0799 / -0.0001   0.5405 / -0.0044   0.4782 / 0.0029
+1     0  0.4561 / 0.0002    1.0799 / -0.0001   0.5405 / -0.0044   0.4782 / 0.0029
+2     0  0.4561 / 0.0002    1.0799 / -0.0001   0.5405 / -0.0044   0.4520 / -0.0021
+3     1  0.0002 / -0.0290   -0.0001 / 1.0799   -0.0043 / 0.5403   -0.0021 / 0.4520
+4     0  -0.0291 / 0.0002   1.0799 / -0.0001   0.5405 / -0.0044   0.4520 / -0.0021
+5     1  0.0002 / -0.0290   -0.0001 / 1.0799   -0.0043 / 0.5403   0.0029 / 0.4782
+6     1  0.0002 / 0.4562    -0.0001 / 1.0799   -0.0043 / 0.5403   0.0029 / 0.4782
+7     1  0.0002 / 0.4562    -0.0001 / 1.0799   -0.0043 / 0.5403   -0.0021 / 0.4520
+8     0  -0.0291 / 0.0002   1.0799 / -0.0001   0.5405 / -0.0044   0.4782 / 0.0029
+9     0  0.4561 / 0.0002    1.0799 / -0.0001   0.5405 / -0.0044   0.4755 / -0.0013
+====  =  =================  =================  =================  =================
+
+The rail that was high keeps a residue after recover, because its PMOS turns
+off at about ``|Vtp|`` while PC goes on down. When the next word repeats, the
+residue lasts through wait into the next evaluate (0.474 V at typical, 0.456 V
+at slow). When the word flips, the new input's tree discharges it during wait.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - worst_margin_mv
+     - disagreements
+     - wall time (s)
+   * - typ_1p20V_25C
+     - 40
+     - 47.7
+     - 0
+     - 2.3
+   * - slow_1p08V_125C
+     - 40
+     - -0.5
+     - 10
+     - 2.4
+
+At the typical corner every sample agrees and the tightest is the recover
+sample. At the slow corner the residue at the recover sample is 0.5405 V,
+0.5 mV above VDD/2, in all ten words, so those ten samples read as data where
+the model gives z. The row ``fourphase_agreement`` is therefore not met at
+the slow corner and stands on the pending list. ``signoff sim
+signoff/pulse_rails.toml fourphase`` gives the same figures.
+
+The fault ``verilog_combinational`` (tests/faults/verilog_combinational.patch)
+makes the model's outputs follow the inputs during hold. With null inputs it
+then gives Y = 1 in every hold, so it disagrees in the hold samples of the
+four words with A = 1. At the typical corner the bench counts exactly those 4
+disagreements, which tests/test_fourphase.py compares with the same count by
+hand. At the slow corner it counts 14, the 4 on top of the 10 above, so sign-off
+cannot yet show the fault caught there.
+
+Note on the residue and the load
+--------------------------------
+
+The residue grows with the load on the rail, so the null margin at the end of
+recover shrinks as the load goes up. The architecture's 0.35 V comes from PC
+stepped to 0 V and a long wait. In four-phase operation at 50 MHz we see
+0.55 V at the typical corner with 10 fF. The table gives the worst null
+margin of the inverter in mV for other loads on each rail. It was made with
+the bench's ``LOAD_FF`` set to each value, and the second row of each corner
+is read from the same rails at the very end of recover (PC at 0 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, sample
+     - 1 fF
+     - 5 fF
+     - 9 fF
+     - 10 fF
+     - 12 fF
+     - 16 fF
+     - 20 fF
+     - 30 fF
+     - 40 fF
+   * - typical, PC at 10%
+     - 118.7
+     - 76.9
+     - 52.6
+     - 47.7
+     - 38.5
+     - 22.7
+     - 9.1
+     - -19.3
+     - -42.8
+   * - typical, PC at 0
+     - 142.0
+     - 102.6
+     - 80.3
+     - 75.8
+     - 67.5
+     - 53.2
+     - 41.0
+     - 15.6
+     - -5.5
+   * - slow, PC at 10%
+     - 80.0
+     - 32.5
+     - 5.1
+     - -0.5
+     - -10.7
+     - -28.4
+     - -43.5
+     - -74.7
+     - -100.1
+   * - slow, PC at 0
+     - 104.5
+     - 58.7
+     - 32.9
+     - 27.7
+     - 18.2
+     - 1.9
+     - -12.0
+     - -40.7
+     - -64.1
+
+At the slow corner the recover sample fails from 10 fF on each rail, and even
+the very end of recover fails from about 17 fF. The characterisation loads go
+to 50 fF. The statement that both outputs are below VDD/2 during wait
+therefore holds only up to a load, which the cell table should give as the
+largest output load in four-phase operation, unless a larger residue is
+accepted by design.
