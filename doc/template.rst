@@ -439,9 +439,15 @@ settles in 2.74 ns at the typical corner and 5.66 ns at the slow one, and in
 reference period. The study ran every variant's smallest flipping width and
 the width below it again with 5 ns input edges, and none of the 56 points
 changed its outcome, so 1 ns edges do not flip a latch that slow edges would
-not. The static-flip bench on the extracted netlists, which will hold these
-sizes at every corner, is not built yet and stands on the pending list
-(signoff/pending).
+not.
+
+The static-flip bench (pulse_rails/benches/static_flip.py) holds these sizes
+on the extracted netlists at every corner under sign-off. It steps each logic
+cell's input pairs through every flip of every output in both directions,
+each step held 20 ns after a 1 ns edge. The rows static_flip_settle (at most
+10 ns) and static_flip_level (within 10% of VDD) judge the worst step. The
+drawn inverter settles in 0.505 ns at the typical corner and 0.633 ns at the
+slow one, about 1.1 times the study's schematic figures.
 
 Tapless cells in sign-off
 -------------------------
