@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 
-.PHONY: all gds views update-views rules sizing test pytest signoff pending clean
+.PHONY: all gds views update-views rules sizing extract test pytest signoff pending clean
 
 all: gds views
 
@@ -34,7 +34,11 @@ test: views
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "== stage 'signoff run' took $$(( $$(date +%s) - start )) s"; exit $$status
 
-pytest:
+# the extracted netlists, which the bench tests simulate
+extract: gds
+	$(SIGNOFF) extract $(CONFIG)
+
+pytest: extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
