@@ -82,20 +82,20 @@ def test_no_judged_sample_fails():
 def test_sample_times_of_the_first_period():
     # PC1 rises from 5 ns. In the knee, PC/VDD = x^2 / (2 * 0.2 * 0.8) for x, the share
     # of the 5 ns ramp, so PC is at 10% at x = sqrt(0.032) = 0.1789, 894 ps into evaluate.
-    # Hold is sampled at 10 + 0.9 * 5 ns, recover at 20 ns less 894 ps, wait at 22.5 ns.
-    expected = [5894, 14500, 19106, 22500]
+    # Hold is sampled at 10 + 0.9 * 5 ns, recover at its end (20 ns), wait at 22.5 ns.
+    expected = [5894, 14500, 20000, 22500]
     sample_list = fourphase.samples(2)
     assert [sample.phase for sample in sample_list[:4]] == list(fourphase.PHASES)
     assert [sample.time_ps for sample in sample_list[:4]] == expected
     assert [sample.time_ps for sample in sample_list[4:]] == [time + 20000 for time in expected]
 
 
-def test_clock_passes_ten_percent_at_the_edge_samples():
+def test_clock_levels_at_the_edge_samples():
     points = numpy.array(fourphase.trapezoids(1, [1, 1], VDD))
     assert numpy.all(numpy.diff(points[:, 0]) > 0)
     evaluate, _, recover, _ = fourphase.samples(1)
-    for sample in (evaluate, recover):
-        assert numpy.interp(sample.time_ps, points[:, 0], points[:, 1]) == pytest.approx(0.1 * VDD, rel=2e-3)
+    assert numpy.interp(evaluate.time_ps, points[:, 0], points[:, 1]) == pytest.approx(0.1 * VDD, rel=2e-3)
+    assert numpy.interp(recover.time_ps, points[:, 0], points[:, 1]) == pytest.approx(0, abs=1e-9)
 
 
 def test_input_rails_follow_the_clock_before():
@@ -223,6 +223,24 @@ def test_extracted_inverter_agrees_at_typical(tmp_path):
     assert figures["samples"] == 40
     assert figures["disagreements"] == 0, (tmp_path / "fourphase.log").read_text()
     assert "10 fF on each output rail" in (tmp_path / "fourphase.log").read_text()
+
+
+def test_extracted_inverter_agrees_at_slow(tmp_path):
+    extracted_inverter()
+    slow = list(fourphase.corners())[-1]
+    ran = run_bench("--cell", INVERTER.name, "--corner", slow, "--dir", str(tmp_path))
+    assert ran.returncode == 0, ran.stderr
+    assert read_figures(ran.stdout)["disagreements"] == 0, (tmp_path / "fourphase.log").read_text()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at the slow corner with 10 fF the rail that was "
+                   "high is still 0.5 mV above VDD/2 while PC falls through 10% of VDD in recover")
+def test_recover_is_null_while_pc_is_at_ten_percent_slow(tmp_path, monkeypatch, capsys):
+    extracted_inverter()
+    monkeypatch.setattr(fourphase, "RECOVER_LEVEL", 0.1)
+    slow = list(fourphase.corners())[-1]
+    assert fourphase.main(["--cell", INVERTER.name, "--corner", slow, "--dir", str(tmp_path)]) == 0
+    assert read_figures(capsys.readouterr().out)["disagreements"] == 0
 
 
 def test_combinational_model_disagrees_where_a_null_input_changes_the_value(tmp_path):

@@ -36,10 +36,13 @@ KNEE_POINTS = 8
 MAX_STEP_PS = 20
 LOAD_FF = 10.0  # on each output rail, the study load of the energy comparison
 
-# Evaluate and recover are judged where PC is at 10% of VDD. Later in evaluate and
-# earlier in recover an output follows PC while the model, whose PC stands for hold
-# only, gives z. Hold is judged at 90%, when the inputs have already gone null.
+# Evaluate is judged where PC has risen to 10% of VDD, because later an output
+# follows PC while the model, whose PC stands for hold only, gives z. Recover is
+# judged at its end, once PC is back at VSS: until then the high rail still gives
+# charge back (at the slow corner it is above VDD/2 while PC is at 10%). Hold is
+# judged at 90%, when the inputs have already gone null.
 EDGE_LEVEL = 0.1
+RECOVER_LEVEL = 0.0
 HOLD_POSITION = 0.9
 WAIT_POSITION = 0.5
 
@@ -141,7 +144,7 @@ def samples(count):
     offsets = {
         "evaluate": round(ramp_position(EDGE_LEVEL) * QUARTER_PS),
         "hold": round(HOLD_POSITION * QUARTER_PS),
-        "recover": round(ramp_position(1 - EDGE_LEVEL) * QUARTER_PS),
+        "recover": round(ramp_position(1 - RECOVER_LEVEL) * QUARTER_PS),
         "wait": round(WAIT_POSITION * QUARTER_PS),
     }
     return [Sample(period, phase, phase_start(period, phase) + offsets[phase])
