@@ -8,6 +8,7 @@ from itertools import product
 import numpy
 import pytest
 
+from pulse_rails import spice
 from pulse_rails.benches import fourphase
 from pulse_rails.benches.fourphase import BenchError, Judgement, Sample
 from pulse_rails.cells import BY_NAME, Cell
@@ -171,24 +172,14 @@ def test_rails_file_with_other_columns(tmp_path):
         fourphase.read_rails(path, fourphase.probes(INVERTER), 1000)
 
 
-@pytest.mark.parametrize("text, status", [
-    ("Circuit: bench\nError: unknown subckt: xdut a a_n y y_n pc1 vdd vss pr_2n2n2p_inv_1\n", 0),
-    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09\nsimulation(s) aborted\n", 0),
-    ("ngspice-45 done\n", 1),
-])
-def test_ngspice_error_fails(text, status):
-    with pytest.raises(BenchError):
-        fourphase.check_ngspice(text, status)
-
-
-def test_ngspice_clean_run_passes():
-    fourphase.check_ngspice("Circuit: * four-phase bench\nNo. of Data Rows : 14816\nngspice-45 done\n", 0)
-
-
 # runs
 
 def typical():
-    return next(iter(fourphase.corners()))
+    return spice.locked_corners()[0].name
+
+
+def slow():
+    return spice.locked_corners()[-1].name
 
 
 def run_bench(*arguments, env=None):
@@ -227,8 +218,7 @@ def test_extracted_inverter_agrees_at_typical(tmp_path):
 
 def test_extracted_inverter_agrees_at_slow(tmp_path):
     extracted_inverter()
-    slow = list(fourphase.corners())[-1]
-    ran = run_bench("--cell", INVERTER.name, "--corner", slow, "--dir", str(tmp_path))
+    ran = run_bench("--cell", INVERTER.name, "--corner", slow(), "--dir", str(tmp_path))
     assert ran.returncode == 0, ran.stderr
     assert read_figures(ran.stdout)["disagreements"] == 0, (tmp_path / "fourphase.log").read_text()
 
@@ -238,8 +228,7 @@ def test_extracted_inverter_agrees_at_slow(tmp_path):
 def test_recover_is_null_while_pc_is_at_ten_percent_slow(tmp_path, monkeypatch, capsys):
     extracted_inverter()
     monkeypatch.setattr(fourphase, "RECOVER_LEVEL", 0.1)
-    slow = list(fourphase.corners())[-1]
-    assert fourphase.main(["--cell", INVERTER.name, "--corner", slow, "--dir", str(tmp_path)]) == 0
+    assert fourphase.main(["--cell", INVERTER.name, "--corner", slow(), "--dir", str(tmp_path)]) == 0
     assert read_figures(capsys.readouterr().out)["disagreements"] == 0
 
 
@@ -276,7 +265,8 @@ def test_combinational_model_disagrees_where_a_null_input_changes_the_value(tmp_
 
 
 def test_ngspice_error_under_signoff_fails(tmp_path):
-    header = fourphase.corner_header(fourphase.corners()[typical()], tmp_path / "header.spice")
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header(spice.corner(typical())))
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cell here\n")
     ran = run_bench("--cell", INVERTER.name, env={

@@ -5,9 +5,10 @@ import pytest
 
 from pulse_rails.benches import static_flip
 from pulse_rails.benches.static_flip import (
-    BenchError, StepResult, evaluate, flipping_steps, level_error_pct, outputs_of, parse_measures,
-    sequence, worst_level, worst_settle,
+    BenchError, StepResult, flipping_steps, level_error_pct, parse_measures, sequence, worst_level,
+    worst_settle,
 )
+from pulse_rails.logic import outputs as outputs_of
 from pulse_rails.cells import BY_NAME, Cell
 from pulse_rails.rules import ROOT
 from pulse_rails.study import sizing
@@ -27,29 +28,6 @@ FIGURE = re.compile(r"^(settle_ns|level_error_pct) = (\S+)$")
 # hand check finds on the schematic node, which bounds the slow-down near 1.8. The runs gave
 # 1.15 at ss, and half or twice that falls outside.
 SCHEMATIC_BAND = (1.0, 1.8)
-
-
-# functions
-
-@pytest.mark.parametrize("expression, values, expected", [
-    ("!A", {"A": 0}, 1),
-    ("~A & B", {"A": 1, "B": 1}, 0),
-    ("!A & B", {"A": 0, "B": 1}, 1),
-    ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0),
-    ("A ^ B | C", {"A": 1, "B": 1, "C": 0}, 0),
-    ("S ? B : A", {"A": 1, "B": 0, "S": 1}, 0),
-    ("S ? B : A", {"A": 1, "B": 0, "S": 0}, 1),
-    ("A ~^ B", {"A": 1, "B": 0}, 0),
-    ("1'b1 && !(A || B)", {"A": 0, "B": 0}, 1),
-])
-def test_evaluate_follows_verilog_precedence(expression, values, expected):
-    assert evaluate(expression, values) == expected
-
-
-@pytest.mark.parametrize("expression", ["A +", "(A & B", "A & C", "A B", "A ? B"])
-def test_evaluate_rejects_garbled_expressions(expression):
-    with pytest.raises(BenchError):
-        evaluate(expression, {"A": 1, "B": 0})
 
 
 # sequence
@@ -232,7 +210,7 @@ def test_without_corner_or_signoff_fails(monkeypatch, capsys):
 @pytest.mark.parametrize("arguments, message", [
     (["--cell", "pr_tap_1", "--corner", SLOW.name], "no logic"),
     (["--cell", "pr_nokit_1", "--corner", SLOW.name], "not a cell"),
-    (["--cell", INVERTER.name, "--corner", "nokit_tt"], "not a locked corner"),
+    (["--cell", INVERTER.name, "--corner", "nokit_tt"], "is not in"),
 ])
 def test_bad_arguments_fail(capsys, arguments, message):
     assert static_flip.main(arguments) != 0

@@ -8,24 +8,18 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
 import numpy
 
+from pulse_rails import spice
 from pulse_rails.cells import BY_NAME
+from pulse_rails.spice import EXTRACTED, ROOT, SpiceError
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "pulse_rails.limits.toml"
 MODEL = ROOT / "verilog" / "pulse_rails.v"
-EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build" / "fourphase"
-
-KIT = "ihp-sg13g2"
-SPICEINIT = Path("libs.tech") / "ngspice" / ".spiceinit"
-CORNER_LIBRARY = Path("libs.tech") / "ngspice" / "models" / "cornerMOSlv.lib"
 
 PERIOD_PS = 20000
 QUARTER_PS = PERIOD_PS // 4
@@ -46,10 +40,6 @@ RECOVER_LEVEL = 0.0
 HOLD_POSITION = 0.9
 WAIT_POSITION = 0.5
 
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|\berror:|failed!|aborted|timestep too small|no such|unknown subckt|could not find",
-    re.IGNORECASE,
-)
 SAMPLE_LINE = re.compile(r"^sample (\d+)((?: [01xz])+)$")
 
 
@@ -233,37 +223,10 @@ def spice_deck(cell, word_list, vdd, header, netlists):
     return "\n".join(lines) + "\n"
 
 
-def kit_root():
-    path = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
-    if not (path / SPICEINIT).is_file():
-        raise BenchError(f"{path / SPICEINIT} is missing")
-    return path
-
-
-def check_ngspice(text, returncode):
-    for line in text.splitlines():
-        if ERROR_LINE.search(line):
-            raise BenchError(f"ngspice reported an error: {line.strip()}")
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with status {returncode}")
-
-
 def run_ngspice(folder, deck):
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    kit = kit_root()
     (folder / "fourphase.sp").write_text(deck)
-    (folder / ".spiceinit").write_text((kit / SPICEINIT).read_text() + "\nset num_threads=1\n")
     (folder / "rails.txt").unlink(missing_ok=True)
-
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "fourphase.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    try:
-        check_ngspice(result.stdout + "\n" + result.stderr, result.returncode)
-    except BenchError as error:
-        raise BenchError(f"{error} (see {folder / 'ngspice.log'})") from None
+    spice.run(folder, "fourphase.sp")
 
 
 def read_rails(path, names, stop):
@@ -414,33 +377,9 @@ def figures(judgements):
 
 # runs
 
-def corners(limits=LIMITS):
-    with open(limits, "rb") as handle:
-        return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
-
-
-def corner_header(corner, path):
-    kit = kit_root()
-    path.write_text("\n".join([
-        f"* corner {corner['name']}, written by pulse_rails/benches/fourphase.py",
-        f".lib {kit / CORNER_LIBRARY} mos_{corner['process']}",
-        f".temp {corner['temp']:g}",
-        f".param vdd={corner['vdd']:g}",
-    ]) + "\n")
-    return path
-
-
-def header_vdd(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", Path(header).read_text(),
-                      re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise BenchError(f"{header} sets no .param vdd")
-    return float(match[1])
-
-
 def run_cell(cell, folder, header, netlists, model):
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = header_vdd(header)
+    vdd = spice.header_vdd(header)
     word_list = words(cell)
     sample_list = samples(len(word_list))
 
@@ -483,12 +422,11 @@ def main(argv=None):
         cells = [BY_NAME[name] for name in arguments.cell]
 
         if arguments.corner:
-            known = corners()
-            if arguments.corner not in known:
-                raise BenchError(f"corner {arguments.corner} is not in {LIMITS.name}: {', '.join(known)}")
+            corner = spice.corner(arguments.corner)
             base = (arguments.dir or BUILD / arguments.corner).resolve()
             base.mkdir(parents=True, exist_ok=True)
-            header = corner_header(known[arguments.corner], base / "header.spice")
+            header = base / "header.spice"
+            header.write_text(spice.header(corner))
             netlists = [EXTRACTED / f"{cell.name}.spice" for cell in cells]
         elif os.environ.get("SIGNOFF_DIR"):
             base = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -508,10 +446,10 @@ def main(argv=None):
         for cell in cells:
             started = time.monotonic()
             word_list, judged = run_cell(cell, base / cell.name, header, netlists, arguments.model.resolve())
-            log += log_lines(cell, header_vdd(header), word_list, judged, time.monotonic() - started)
+            log += log_lines(cell, spice.header_vdd(header), word_list, judged, time.monotonic() - started)
             judgements += judged
         results = figures(judgements)
-    except BenchError as error:
+    except (BenchError, SpiceError) as error:
         print(f"fourphase: {error}", file=sys.stderr)
         return 1
 

@@ -1,28 +1,21 @@
 """Static-flip bench: every logic cell flips both ways with PC held at VDD."""
 
 import argparse
-import itertools
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import networkx
 
+from pulse_rails import logic, spice
 from pulse_rails.cells import BY_NAME
+from pulse_rails.logic import LogicError
+from pulse_rails.spice import EXTRACTED, ROOT, SpiceError
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "pulse_rails.limits.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 BUILD = ROOT / "build" / "static_flip"
-
-MODELS = Path("libs.tech") / "ngspice" / "models" / "cornerMOSlv.lib"
-SPICEINIT = Path("libs.tech") / "ngspice" / ".spiceinit"
 
 EDGE_NS = 1.0
 HOLD_NS = 20.0
@@ -30,11 +23,6 @@ STEP_NS = EDGE_NS + HOLD_NS
 RAIL_FRACTION = 0.1
 TRAN_STEP = "2p"
 
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|failed!|aborted|timestep too small|undefined parameter|no such|"
-    r"unable to open|could not find|unknown subckt",
-    re.IGNORECASE,
-)
 MEASURE_LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.IGNORECASE)
 
 
@@ -42,98 +30,10 @@ class BenchError(Exception):
     pass
 
 
-# cell functions
-
-TOKEN = re.compile(r"\s*(1'b[01]|[01]|[A-Za-z_]\w*|~\^|\^~|&&|\|\||[!~&|^?:()])")
-# Verilog's binary operators on single bits, tightest first
-PRECEDENCE = (("&",), ("^", "~^", "^~"), ("|",), ("&&",), ("||",))
-OPERATORS = {
-    "&": lambda a, b: a & b, "&&": lambda a, b: a & b,
-    "|": lambda a, b: a | b, "||": lambda a, b: a | b,
-    "^": lambda a, b: a ^ b, "~^": lambda a, b: 1 - (a ^ b), "^~": lambda a, b: 1 - (a ^ b),
-}
-
-
-def evaluate(expression, values):
-    """Value (0 or 1) of a Verilog expression of single-bit inputs."""
-    tokens, position = [], 0
-    expression = expression.strip()
-    while position < len(expression):
-        match = TOKEN.match(expression, position)
-        if not match:
-            raise BenchError(f"cannot read {expression!r} at {expression[position:]!r}")
-        tokens.append(match.group(1))
-        position = match.end()
-    tokens.append("")
-
-    index = 0
-
-    def peek():
-        return tokens[index]
-
-    def take(expected=None):
-        nonlocal index
-        token = tokens[index]
-        if expected is not None and token != expected:
-            raise BenchError(f"{expression!r}: expected {expected!r}, found {token or 'the end'!r}")
-        index += 1
-        return token
-
-    def primary():
-        token = take()
-        if token in ("!", "~"):
-            return 1 - primary()
-        if token == "(":
-            value = ternary()
-            take(")")
-            return value
-        if token in ("0", "1'b0"):
-            return 0
-        if token in ("1", "1'b1"):
-            return 1
-        if token in values:
-            return values[token]
-        raise BenchError(f"{expression!r}: {token or 'the end'!r} is not an input of the cell")
-
-    def binary(depth):
-        if depth < 0:
-            return primary()
-        value = binary(depth - 1)
-        while peek() in PRECEDENCE[depth]:
-            operator = take()
-            value = OPERATORS[operator](value, binary(depth - 1))
-        return value
-
-    def ternary():
-        condition = binary(len(PRECEDENCE) - 1)
-        if peek() != "?":
-            return condition
-        take("?")
-        high = ternary()
-        take(":")
-        low = ternary()
-        return high if condition else low
-
-    result = ternary()
-    if peek():
-        raise BenchError(f"{expression!r}: unexpected {peek()!r}")
-    return result
-
-
-def combinations(cell):
-    """Every legal input state, as a tuple of true-rail values in the order of cell.inputs."""
-    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
-
-
-def outputs_of(cell, state):
-    values = dict(zip(cell.inputs, state))
-    return {output: evaluate(expression, values) for output, expression in cell.outputs.items()}
-
-
 def flipping_steps(cell):
     """Every ordered pair of input states across which at least one output changes."""
-    states = combinations(cell)
-    results = {state: outputs_of(cell, state) for state in states}
+    states = logic.states(cell)
+    results = {state: logic.outputs(cell, state) for state in states}
     return {(before, after) for before in states for after in states
             if before != after and results[before] != results[after]}
 
@@ -218,7 +118,7 @@ def deck(cell, ports, states, header, netlists):
     stop = read_time(len(states) - 1) + 0.5
     lines += [f".tran {TRAN_STEP} {stop:g}n", "", ".meas tran vdd_level find v(vdd) at=1n"]
     probes = []
-    results = [outputs_of(cell, state) for state in states]
+    results = [logic.outputs(cell, state) for state in states]
     for step in range(len(states)):
         lines.append(f"* step {step}")
         for output in cell.outputs:
@@ -243,9 +143,10 @@ def deck(cell, ports, states, header, netlists):
 
 def parse_measures(text, names):
     """The named measures, in volts or seconds, or BenchError."""
-    for line in text.splitlines():
-        if ERROR_LINE.search(line):
-            raise BenchError(f"ngspice: {line.strip()}")
+    try:
+        spice.check_output(text, 0)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
     found = {}
     for line in text.splitlines():
         match = MEASURE_LINE.match(line)
@@ -294,7 +195,7 @@ def level_error_pct(level, bit, vdd):
 
 def judge(cell, states, measures):
     vdd = measures["vdd_level"]
-    results = [outputs_of(cell, state) for state in states]
+    results = [logic.outputs(cell, state) for state in states]
     judged = []
     for step, state in enumerate(states):
         errors = {}
@@ -335,35 +236,7 @@ def describe(cell, state):
 
 # runs
 
-def locked(limits=LIMITS):
-    with Path(limits).open("rb") as handle:
-        return tomllib.load(handle)
-
-
-def kit_root(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(root) / kit
-    for part in (MODELS, SPICEINIT):
-        if not (path / part).is_file():
-            raise BenchError(f"kit {kit}: {path / part} is missing")
-    return path
-
-
-def corner_header(corner, kit_path):
-    return "\n".join([
-        f"* {corner['name']}",
-        f".lib {kit_path / MODELS} mos_{corner['process']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]) + "\n"
-
-
-def run_cell(cell, header, netlists, folder, kit):
-    kit_path = kit_root(kit)
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not found")
+def run_cell(cell, header, netlists, folder):
     for path in [header, *netlists]:
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
@@ -376,19 +249,11 @@ def run_cell(cell, header, netlists, folder, kit):
     folder = Path(folder) / cell.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "static_flip.sp").write_text(deck_text)
-    (folder / ".spiceinit").write_text((kit_path / SPICEINIT).read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(kit_path.parent), OMP_NUM_THREADS="1",
-                       SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "static_flip.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    output = done.stdout + "\n" + done.stderr
-    (folder / "ngspice.out").write_text(output)
     try:
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with status {done.returncode}")
+        output = spice.run(folder, "static_flip.sp")
         measures = parse_measures(output, ["vdd_level"] + [probe.name for probe in probes])
-    except BenchError as error:
-        raise BenchError(f"{cell.name}: {error} (see {folder / 'ngspice.out'})") from None
+    except (BenchError, SpiceError) as error:
+        raise BenchError(f"{cell.name}: {error}") from None
     return judge(cell, states, measures)
 
 
@@ -401,16 +266,14 @@ def logic_cell(name):
     return cell
 
 
-def setup(arguments, limits):
+def setup(arguments):
     """Header, netlists for each cell, and the run folder."""
     if arguments.corner:
-        corners = {corner["name"]: corner for corner in limits.get("corner", [])}
-        if arguments.corner not in corners:
-            raise BenchError(f"{arguments.corner} is not a locked corner ({', '.join(corners) or 'none'})")
+        corner = spice.corner(arguments.corner)
         folder = Path(arguments.dir or BUILD / arguments.corner)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(corner_header(corners[arguments.corner], kit_root(limits["kit"])))
+        header.write_text(spice.header(corner))
         netlists = {name: [EXTRACTED / f"{name}.spice"] for name in arguments.cell}
         return header, netlists, folder
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -430,17 +293,16 @@ def main(argv=None):
 
     figures = []
     try:
-        limits = locked()
         cells = [logic_cell(name) for name in arguments.cell]
-        header, netlists, folder = setup(arguments, limits)
+        header, netlists, folder = setup(arguments)
         for cell in cells:
-            steps = run_cell(cell, header, netlists[cell.name], folder, limits["kit"])
+            steps = run_cell(cell, header, netlists[cell.name], folder)
             slow, off = worst_settle(steps), worst_level(steps)
             print(f"static_flip: {cell.name} worst settle {slow.settle_ns:.4g} ns at step {slow.step} "
                   f"({describe(cell, slow.before)} to {describe(cell, slow.after)}), worst level "
                   f"{off.level_error_pct:.3g}% of VDD on {off.worst_rail} at step {off.step}", file=sys.stderr)
             figures.append((slow.settle_ns, off.level_error_pct))
-    except (BenchError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (BenchError, LogicError, SpiceError, OSError) as error:
         print(f"static_flip: {error}", file=sys.stderr)
         return 1
 
