@@ -4,21 +4,31 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 
-.PHONY: all gds views update-views rules sizing extract test pytest signoff pending clean
+.PHONY: all gds extract lib views update-views rules sizing test pytest signoff pending clean
 
-all: gds views
+all: gds lib views
 
 gds:
 	$(PYTHON) -m pulse_rails.layout.library --out build/gds
 
+# the extracted netlists, the only ones that benches and characterisation simulate
+extract: gds
+	$(SIGNOFF) extract $(CONFIG)
+
+# Liberty of every logic cell at every locked corner; prints its time, which CI shows
+lib: extract
+	@start=$$(date +%s); $(PYTHON) -m pulse_rails.characterise --out build/lib; status=$$?; \
+	echo "== stage 'characterisation' took $$(( $$(date +%s) - start )) s"; exit $$status
+
 # Views are built under build/, and sign-off compares them with the committed ones.
-views: gds
+views: gds lib
 	$(PYTHON) -m pulse_rails.views.lef --gds build/gds --out build/lef/pulse_rails.lef
-	$(PYTHON) -m pulse_rails.views.verilog --out build/verilog/pulse_rails.v
+	$(PYTHON) -m pulse_rails.views.verilog --lib build/lib --out build/verilog/pulse_rails.v
 
 update-views: views
 	cp build/lef/pulse_rails.lef lef/pulse_rails.lef
 	cp build/verilog/pulse_rails.v verilog/pulse_rails.v
+	cp build/lib/pulse_rails_*.lib lib/
 
 rules:
 	$(PYTHON) rules/extract_rules.py
@@ -27,21 +37,18 @@ rules:
 sizing:
 	$(PYTHON) -m pulse_rails.study.sizing
 
-# Each step prints its wall time, which CI shows as a stage.
-test: views
+# Each step prints its wall time, which CI shows as a stage. Run make first: the
+# tests and sign-off judge what it built.
+test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
 	echo "== stage 'pytest' took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "== stage 'signoff run' took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# the extracted netlists, which the bench tests simulate
-extract: gds
-	$(SIGNOFF) extract $(CONFIG)
-
 pytest: extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -79,6 +79,15 @@ def header_vdd(path):
     return float(match[1])
 
 
+def subckt_ports(text, name):
+    """Port order of a subcircuit in a netlist."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined)
+    if not match:
+        raise SpiceError(f"the netlist defines no subcircuit {name}")
+    return [word for word in match.group(1).split() if "=" not in word and word.lower() != "params:"]
+
+
 def check_output(text, returncode):
     for line in (text or "").splitlines():
         if ERROR_LINE.search(line):

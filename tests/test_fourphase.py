@@ -7,6 +7,7 @@ from itertools import product
 
 import numpy
 import pytest
+from conftest import copy_generators
 
 from pulse_rails import spice
 from pulse_rails.benches import fourphase
@@ -235,7 +236,7 @@ def test_recover_is_null_while_pc_is_at_ten_percent_slow(tmp_path, monkeypatch, 
 def test_combinational_model_disagrees_where_a_null_input_changes_the_value(tmp_path):
     extracted_inverter()
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "pulse_rails", copy / "pulse_rails", ignore=shutil.ignore_patterns("__pycache__"))
+    copy_generators(copy)
     patched = subprocess.run(
         ["patch", "-p1", "--forward", "--batch", "-i", str(FAULTS / "verilog_combinational.patch")],
         cwd=copy, capture_output=True, text=True, timeout=60,

@@ -76,16 +76,6 @@ def read_time(step):
     return (step + 1) * STEP_NS
 
 
-def subckt_ports(text, name):
-    """Port order of a subcircuit in a netlist."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined)
-    if not match:
-        raise BenchError(f"the netlist defines no subcircuit {name}")
-    ports = [word for word in match.group(1).split() if "=" not in word and word.lower() != "params:"]
-    return ports
-
-
 def _pwl(levels):
     points = [f"0 {levels[0]}"]
     for step in range(1, len(levels)):
@@ -241,7 +231,10 @@ def run_cell(cell, header, netlists, folder):
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
     text = "\n".join(Path(path).read_text() for path in netlists)
-    ports = subckt_ports(text, cell.name)
+    try:
+        ports = spice.subckt_ports(text, cell.name)
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
     states = sequence(cell)
     deck_text, probes = deck(cell, ports, states, Path(header).resolve(),
                              [Path(path).resolve() for path in netlists])

@@ -1,0 +1,1 @@
+"""Our own ngspice characterisation of the extracted cells into Liberty."""

@@ -1,0 +1,278 @@
+"""Characterise every logic cell at every locked corner and write the Liberty files."""
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from pulse_rails import logic, spice
+from pulse_rails.cells import BY_NAME, CELLS
+from pulse_rails.layout.draw import Rules
+from pulse_rails.layout.library import layout
+from pulse_rails.logic import LogicError
+from pulse_rails.spice import EXTRACTED, ROOT, SpiceError
+
+from . import arcs, liberty, simulate
+from .arcs import ArcError, Edge
+from .liberty import Arc, CellView, InputPin, LibertyError, OutputPin, Power, Table
+from .simulate import CENTRE, LOADS_FF, PRESCAN_WINDOW_NS, SLEWS_NS, Point, SimulationError
+
+BUILD = ROOT / "build" / "characterise"
+OUTPUT = ROOT / "build" / "lib"
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    kind: str  # prescan, timing or pins
+    cell: str
+    corner: spice.Corner
+    pair: str = ""
+    side: tuple = ()
+    points: tuple = ()
+    sides: tuple = ()  # (pair, side) for pins
+
+    @property
+    def folder(self):
+        side = "".join(f"_{name}{value}" for name, value in self.side)
+        return f"{self.corner.name}/{self.cell}/{self.kind}{'_' + self.pair if self.pair else ''}{side}"
+
+
+def cores():
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+
+
+def run_job(job, build):
+    cell = BY_NAME[job.cell]
+    netlist = EXTRACTED / f"{cell.name}.spice"
+    if not netlist.is_file():
+        raise CharacterisationError(f"{netlist} is missing; signoff extract signoff/pulse_rails.toml writes it")
+    if job.kind == "pins":
+        text, expected = simulate.pins_deck(cell, job.corner, netlist, dict(job.sides))
+    else:
+        text, expected = simulate.timing_deck(cell, job.corner, netlist, job.pair, job.side, job.points)
+    return job, simulate.run_deck(Path(build) / job.folder, text, expected)
+
+
+def run_all(job_list, build, workers):
+    if not job_list:
+        return {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_job, job, build) for job in job_list]
+        return dict(future.result() for future in futures)
+
+
+def candidates(cell, pair):
+    """Every side state in which the pair moves some output, in a fixed order."""
+    found = []
+    for output in cell.outputs:
+        for side in arcs.side_states(cell, pair, output):
+            if side not in found:
+                found.append(side)
+    return found
+
+
+def choose_sides(cell, corner, prescans):
+    """{(pair, output): side} with the slowest response at the centre point."""
+    chosen = {}
+    for pair in cell.inputs:
+        for output in cell.outputs:
+            delays = {}
+            for side in arcs.side_states(cell, pair, output):
+                figures = prescans[Job("prescan", cell.name, corner, pair, side, (centre_point(),))].figures
+                delays[side] = max(values[f"d_{rail}"] for values in figures.values()
+                                   for rail in (output.lower(), f"{output.lower()}_n") if f"d_{rail}" in values)
+            chosen[(pair, output)] = arcs.slowest(delays)
+    return chosen
+
+
+def centre_point():
+    return Point(CENTRE[0], CENTRE[1], PRESCAN_WINDOW_NS)
+
+
+def grid_points(centre_figures):
+    """The 5 by 5 points of one session, with windows scaled from its centre response."""
+    delay = max(value for values in centre_figures.values() for key, value in values.items() if key.startswith("d_"))
+    slew = max(value for values in centre_figures.values() for key, value in values.items() if key.startswith("s_"))
+    return tuple(Point(slew_ns, load_ff, simulate.window_ns(slew_ns, load_ff, delay * 1e9, slew * 1e9))
+                 for slew_ns in SLEWS_NS for load_ff in LOADS_FF)
+
+
+def function_text(cell, output):
+    """Liberty function of a true output; Liberty has no ?:, so such a function goes as minterms."""
+    expression = cell.outputs[output]
+    if "?" not in expression:
+        return expression
+    terms = []
+    for state in logic.states(cell):
+        if logic.outputs(cell, state)[output]:
+            terms.append("&".join(name if bit else f"!{name}" for name, bit in zip(cell.inputs, state)))
+    return "|".join(f"({term})" for term in terms) or "0"
+
+
+def when_text(cell, state):
+    words = []
+    for name, bit in zip(cell.inputs, state):
+        words += [name if bit else f"!{name}", f"!{name}_N" if bit else f"{name}_N"]
+    return "&".join(words)
+
+
+def area(cell, rules):
+    canvas = layout(rules, cell.name)
+    return canvas.width * canvas.height / 1e6
+
+
+def edge_energy(cell, corner, edge, point, figures, leakage_watts):
+    """Energy in pJ that each moved rail takes from the supplies, less leakage and the load's own CV2."""
+    moved = arcs.switching(cell, edge)
+    supplies = -corner.vdd * (figures["q_pc"] + figures["q_vdd"])
+    loads = sum(moved.values()) * point.load_ff * 1e-15 * corner.vdd ** 2
+    internal = supplies - leakage_watts * point.stop_ns * 1e-9 - loads
+    return {rail: internal / len(moved) * 1e12 for rail in moved}
+
+
+def view(cell, corner, chosen, sessions, pins, rules):
+    vdd = corner.vdd
+    leakage = {}
+    for state in logic.states(cell):
+        leakage[when_text(cell, state)] = pins.figures["leak_" + "".join(map(str, state))]["power"] * 1e9
+    leakage_watts = sum(leakage.values()) / len(leakage) * 1e-9
+
+    inputs = []
+    for pair in cell.inputs:
+        rise, fall = pins.figures[f"pin_{pair.lower()}_r"], pins.figures[f"pin_{pair.lower()}_f"]
+        inputs += [
+            InputPin(pair, abs(rise["q_true"]) / vdd * 1e12, abs(fall["q_true"]) / vdd * 1e12),
+            InputPin(f"{pair}_N", abs(fall["q_complement"]) / vdd * 1e12, abs(rise["q_complement"]) / vdd * 1e12),
+        ]
+
+    outputs = []
+    for output in cell.outputs:
+        for rail in (output, f"{output}_N"):
+            function = function_text(cell, output)
+            pin = OutputPin(rail, function if rail == output else f"!({function})")
+            for pair in cell.inputs:
+                if not arcs.side_states(cell, pair, output):
+                    continue
+                side = chosen[(pair, output)]
+                job, outcome = sessions[(pair, side)]
+                points = job.points
+                tables = {}
+                for rising_input in (True, False):
+                    edge = Edge(pair, rising_input, side)
+                    rail_rises = arcs.switching(cell, edge)[rail]
+                    way = "rise" if rail_rises else "fall"
+                    delays, slews, energies = [], [], []
+                    for index, point in enumerate(points):
+                        figures = outcome.figures[f"{index}{'r' if rising_input else 'f'}"]
+                        delays.append(figures[f"d_{rail.lower()}"] * 1e9)
+                        slews.append(figures[f"s_{rail.lower()}"] * 1e9)
+                        energies.append(edge_energy(cell, corner, edge, point, figures, leakage_watts)[rail])
+                    tables[way] = tuple(Table([values[row * len(LOADS_FF):(row + 1) * len(LOADS_FF)]
+                                               for row in range(len(SLEWS_NS))]) for values in (delays, slews, energies))
+                if set(tables) != {"rise", "fall"}:
+                    raise CharacterisationError(f"{cell.name}: {pair} does not move {rail} both ways in {side}")
+                sense = arcs.sense(cell, pair, output)
+                if rail != output:
+                    sense = arcs.complement_sense(sense)
+                for related, related_sense in ((pair, sense), (f"{pair}_N", arcs.complement_sense(sense))):
+                    pin.arcs.append(Arc(related, related_sense, tables["rise"][0], tables["fall"][0],
+                                        tables["rise"][1], tables["fall"][1]))
+
+                # The pair's two rails switch together, so the energy goes with the true rail only.
+                pin.power.append(Power(pair, tables["rise"][2], tables["fall"][2]))
+            outputs.append(pin)
+    return CellView(cell.name, area(cell, rules), inputs, outputs, leakage)
+
+
+def characterise(cells, corners, build=BUILD, workers=None):
+    """{corner name: Liberty text}, and the time of every session."""
+    workers = workers or cores()
+    rules = Rules()
+    for cell in cells:
+        if not cell.has_logic:
+            raise CharacterisationError(f"{cell.name} has no logic to characterise")
+
+    # pre-scan at the centre point, one session for each pair and side state
+    prescan_jobs = [Job("prescan", cell.name, corner, pair, side, (centre_point(),))
+                    for corner in corners for cell in cells for pair in cell.inputs for side in candidates(cell, pair)]
+    prescans = run_all(prescan_jobs, build, workers)
+
+    # every table of the slowest side states, and the pins
+    chosen = {(corner.name, cell.name): choose_sides(cell, corner, prescans) for corner in corners for cell in cells}
+    timing_jobs, pin_jobs = [], []
+    for corner in corners:
+        for cell in cells:
+            sides = chosen[(corner.name, cell.name)]
+            for pair, side in sorted(set((pair, side) for (pair, _), side in sides.items())):
+                centre = prescans[Job("prescan", cell.name, corner, pair, side, (centre_point(),))].figures
+                timing_jobs.append(Job("timing", cell.name, corner, pair, side, grid_points(centre)))
+            first = {pair: sides[(pair, next(output for output in cell.outputs if (pair, output) in sides))]
+                     for pair in cell.inputs}
+            pin_jobs.append(Job("pins", cell.name, corner, sides=tuple(first.items())))
+    results = run_all(timing_jobs + pin_jobs, build, workers)
+
+    libraries = {}
+    for corner in corners:
+        views = []
+        for cell in cells:
+            sessions = {}
+            for job, outcome in results.items():
+                if job.kind == "timing" and job.corner == corner and job.cell == cell.name:
+                    sessions[(job.pair, job.side)] = (job, outcome)
+            pins = next(outcome for job, outcome in results.items()
+                        if job.kind == "pins" and job.corner == corner and job.cell == cell.name)
+            views.append(view(cell, corner, chosen[(corner.name, cell.name)], sessions, pins, rules))
+        libraries[corner.name] = liberty.library(corner, views)
+
+    times = [{"corner": job.corner.name, "cell": job.cell, "kind": job.kind, "pair": job.pair,
+              "runs": outcome.runs, "seconds": round(outcome.seconds, 3)}
+             for job, outcome in {**prescans, **results}.items()]
+    return libraries, times
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=OUTPUT, help="folder for the Liberty files")
+    parser.add_argument("--jobs", type=int, default=0, help="parallel ngspice sessions (default: the cores)")
+    parser.add_argument("--cell", action="append", help="a logic cell (default: every one)")
+    parser.add_argument("--build", type=Path, default=BUILD, help="folder for the session folders")
+    arguments = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        names = arguments.cell or [cell.name for cell in CELLS if cell.has_logic]
+        unknown = [name for name in names if name not in BY_NAME]
+        if unknown:
+            raise CharacterisationError(f"not cells of the library: {', '.join(unknown)}")
+        corners = spice.locked_corners()
+        libraries, times = characterise([BY_NAME[name] for name in names], corners, arguments.build,
+                                        arguments.jobs or cores())
+    except (CharacterisationError, SimulationError, SpiceError, ArcError, LogicError, LibertyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    for name, text in libraries.items():
+        path = arguments.out / f"pulse_rails_{name}.lib"
+        path.write_text(text)
+        print(f"wrote {path}")
+    wall = time.monotonic() - started
+    (arguments.out / "times.json").write_text(json.dumps({"wall_seconds": round(wall, 1), "workers":
+                                                          arguments.jobs or cores(), "sessions": times}, indent=1))
+    tables = [entry for entry in times if entry["kind"] == "timing"]
+    print(f"characterise: {len(times)} sessions, {sum(entry['runs'] for entry in times)} ngspice runs, "
+          f"{sum(entry['seconds'] for entry in tables) / max(len(tables), 1):.1f} s per table session, "
+          f"{wall:.0f} s wall on {arguments.jobs or cores()} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
