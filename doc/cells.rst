@@ -37,7 +37,7 @@ Every cell is one row high (7.56 um) and a whole number of 0.48 um sites wide. D
      - 6
      - 21.773
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails.toml`` on the commit that added this table. Pin capacitances, delays and energies come with the characteriser.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails.toml`` on the commit that added this table. Pin capacitances, delays and energies are in the Liberty files, and doc/characterisation.rst explains how they are made.
 
 2N-2N2P inverter
 ----------------
@@ -91,6 +91,26 @@ The inverter is the circuit of the thesis on adiabatic logic for low-power integ
      - 0.30/0.13
 
 Every device is 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
+
+.. list-table:: Pins of pr_2n2n2p_inv_1, from the committed Liberty (make lib)
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - capacitance, typical (fF)
+     - capacitance, slow (fF)
+   * - A, A_N
+     - input
+     - 0.913
+     - 0.888
+   * - Y, Y_N
+     - output, at most 50 fF
+     -
+     -
+   * - PC
+     - power clock (Liberty primary_power)
+     -
+     -
 
 The Verilog model evaluates whenever both rails of every input pair differ, whatever PC is, keeps its value while a pair is null, and drives its outputs only while PC is 1 (high impedance otherwise). PC at 1 stands for the cell's hold phase. With PC tied to 1 and legal inputs it is the static function that sign-off checks.
 

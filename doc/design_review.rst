@@ -50,9 +50,10 @@ lands, and the last column names the part that will build it.
        judged by our own four-phase bench on the extracted netlist, where a
        null pair (both rails below VDD/2) stands for the model's z.
      - ``signoff run --only logic,liberty,arcs`` on every logic cell at both
-       corners, and the four-phase bench as a [[bench]] row. Both need the
-       characteriser and four-phase bench of the characterisation issue
-       (pending).
+       corners, which passes for pr_2n2n2p_inv_1 on our own Liberty
+       (doc/characterisation.rst), and the four-phase bench as the
+       ``fourphase`` [[bench]], which holds the row fourphase_agreement at
+       both corners (doc/fourphase.rst).
    * - R2
      - pr_2n2n2p_inv_1 at tt in four-phase operation. A stays at 1.2 V
        through evaluate and falls to 0.024 V during hold while A_N stays at
@@ -66,8 +67,10 @@ lands, and the last column names the part that will build it.
        when it stores). The four-phase bench drives null inputs in every
        hold and compares ngspice with the model there.
      - The null-during-hold case of tests/test_verilog.py. On the circuit,
-       the four-phase bench with a planted combinational model that it must
-       catch, built with the characterisation issue (pending).
+       the four-phase bench judges every hold after the inputs have gone
+       null, and the [[fault]] verilog_combinational (a combinational model)
+       is caught by it, with the 4 disagreements that a hand count
+       predicts.
    * - R3
      - PFAL MUX2 at the slow corner (1.08 V, 125 C) with PC held at 1.08 V
        and 0.15/0.13 um latch devices. With S = 1 and B rising, Y stays
@@ -90,10 +93,10 @@ lands, and the last column names the part that will build it.
        section "Static-flip sizing"), and the energy study gains a PFAL row.
      - The static-flip sizing study on schematic netlists at both corners
        (``python -m pulse_rails.study.sizing``, report in
-       doc/reports/static_flip_sizing.md). On the extracted netlists, a
-       static-flip [[bench]] at both corners and the sign-off logic check of
-       pr_pfal_mux2_1. The bench comes with the characterisation issue
-       (pending).
+       doc/reports/static_flip_sizing.md). On the extracted netlists, the
+       ``static_flip`` [[bench]] at both corners, which holds the inverter
+       today, and the sign-off logic check of pr_pfal_mux2_1, which comes
+       with that cell (pending).
    * - R4
      - Seven-by-seven tables over every arc, side state and PC arc of
        fifteen cells come to about 8,000 transients a corner. ngspice needs
@@ -110,10 +113,10 @@ lands, and the last column names the part that will build it.
        typical and slow corners until measured times allow fast. The kit
        cells go through the decks in one KLayout session and the frequency
        sweep runs outside the gating run. CI prints the time of every stage.
-     - The stage times that CI prints, and a test that multiplies the
-       planned number of runs by a calibrated time per point and compares
-       it with the characterisation budget. Built by the characteriser of
-       the characterisation issue (pending).
+     - The stage times that CI prints, and tests/test_characterise.py,
+       which multiplies the run count of every planned cell by a time per
+       run calibrated on this machine and fails above 15 minutes on 2 cores
+       (2.0 minutes projected, doc/characterisation.rst).
    * - R5
      - Two packed rows are placed, then OpenROAD runs
        ``tapcell -distance 19``. Seven of twelve taps land on gates and

@@ -1,0 +1,208 @@
+Characterisation
+================
+
+We characterise every logic cell ourselves, with ngspice on the netlist that
+``signoff extract`` writes (build/extracted/CELL.spice), at each locked
+corner. The result is a whole Liberty library for each corner,
+lib/pulse_rails_typ_1p20V_25C.lib and lib/pulse_rails_slow_1p08V_125C.lib.
+``make lib`` runs it (``python -m pulse_rails.characterise``), and ``make
+update-views`` copies the fresh files over the committed ones. Sign-off's
+``rebuilt`` check compares the two.
+
+Static mode
+-----------
+
+The cells are characterised in static mode. PC is held at VDD, so a cell
+works as differential cascode logic from DC supplies, and both rails of an
+input pair switch together. Liberty then gives each output's static function
+and data arcs only. There are no PC arcs, because the outputs are not high
+impedance while PC is low (review finding R1). The four-phase bench
+(doc/fourphase.rst) judges the behaviour around the power clock instead.
+
+.. list-table:: Liberty pins of a logic cell
+   :header-rows: 1
+
+   * - pin
+     - Liberty
+     - why
+   * - PC
+     - ``pg_pin``, primary_power
+     - Every output charges from PC. In static mode it is a DC supply at VDD.
+   * - VDD
+     - ``pg_pin``, nwell
+     - In a logic cell VDD only biases the PMOS bulks, through the taps.
+   * - VSS
+     - ``pg_pin``, primary_ground
+     - NMOS sources and substrate.
+   * - A, A_N, ...
+     - input, with rise and fall capacitance
+     - Arcs run from both rails, so timing sees a path through each net.
+   * - Y, Y_N, ...
+     - output, with the static function of each rail
+     - ``Y_N`` gets ``!(function)``. Liberty has no ``?:``, so such a function
+       is written as its minterms.
+
+Method
+------
+
+Each table is 5 by 5: input slew 0.01, 0.1, 0.5, 1.5 and 5 ns (20% to 80%)
+against 1, 5, 10, 25 and 50 fF. The load goes on both rails of every output
+pair, as sign-off's ``arcs`` check loads them. Delays are taken from 50% of
+the input to 50% of the output, and slews from 20% to 80%. The input is a
+straight ramp whose full swing lasts slew / 0.6, and the complement rail
+ramps the other way at the same time. Every run starts from the DC state
+before its edge.
+
+One ngspice session runs a whole table set. It holds the cell, a source on
+each input rail and a capacitor on each output rail, and its control block
+loops over the 25 points with ``alter`` on the sources and loads. Each point
+runs the true rail rising and then falling, so a session holds 50
+transients, and every transient measures all the rails that the edge moves.
+The sessions use one thread each and are spread over a pool as large as the
+machine's core count. The solver settings are those of sign-off's own arcs
+runs (gear, reltol 1e-3), so that both see the same circuit.
+
+The window after the input edge is scaled from the cell's response at the
+centre point (0.5 ns, 10 fF): 1 ns plus the ramp plus four times the centre
+delay and slew, scaled up with load above 10 fF. The maximum step is the
+shorter of the input ramp and a twentieth of the run, so fast edges are
+followed closely and slow ones do not cost more than they need. A measure
+that finds no crossing in its window fails the session and so the whole run.
+
+For a pair whose other inputs can hold several states that move an output
+(the MUX2's select, for example), a pre-scan runs every such side state at
+the centre point, and the table set is run only for the slowest one. A
+Liberty arc carries no ``when``, so its tables must be those of its slowest
+side state.
+
+The energy of an edge is the charge drawn from PC and VDD times VDD, less
+leakage over the run and less CV\ :sup:`2` for each rail that rises into its
+load. The rest is shared evenly among the rails that the edge moves, as
+``rise_power`` and ``fall_power`` of arcs from the true input rail. The
+complement rail carries no ``internal_power``, because it switches in the
+same event and would be counted twice.
+
+Input capacitance is the charge that each input source delivers over a run
+with a 50 ps edge and 1 fF on each output, divided by VDD. Leakage is the DC
+power of every source in each legal input state, and ``cell_leakage_power``
+is their mean.
+
+The Verilog models take their ``specify`` delays from the typical Liberty,
+at the centre point of each table (0.5 ns and 10 fF), so every delay lies
+inside its table's range.
+
+pr_2n2n2p_inv_1
+---------------
+
+The figures come from the committed Liberty files, which ``make lib`` wrote
+on the commit that added this page. Delays and slews are for arcs from A, at
+two points of each table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - Y rise delay, 0.1 ns and 5 fF (ns)
+     - 0.304
+     - 0.499
+   * - Y fall delay, 0.1 ns and 5 fF (ns)
+     - 0.122
+     - 0.179
+   * - Y rise delay, 0.5 ns and 10 fF (ns)
+     - 0.678
+     - 0.975
+   * - Y fall delay, 0.5 ns and 10 fF (ns)
+     - 0.399
+     - 0.487
+   * - Y rise slew, 0.5 ns and 10 fF (ns)
+     - 0.209
+     - 0.336
+   * - Y fall slew, 0.5 ns and 10 fF (ns)
+     - 0.294
+     - 0.435
+   * - input capacitance of A and A_N (fF)
+     - 0.913
+     - 0.888
+   * - leakage (pW)
+     - 43.6
+     - 183.6
+   * - energy of Y rising and Y_N falling, 0.1 ns and 5 fF (fJ)
+     - 17.6
+     - 14.9
+
+An output rises later than it falls, because the latch PMOS can pull one rail
+up only once the tree has pulled the other one down. Y_N has the same figures
+within 0.1%. Sign-off's ``arcs`` check simulated each table again at its own
+points in ``signoff run signoff/pulse_rails.toml`` and passed all 70 items,
+and tests/test_characterise.py checks one delay and one edge energy against a
+second ngspice run set up apart from the characteriser.
+
+Time and budget
+---------------
+
+In the run above each table set took 1.5 s at the typical corner and 2.0 s
+at the slow one, about 40 ms for each of its 50 transients, and the whole
+characterisation took 2.5 s of wall time on 8 workers. ``make lib`` prints
+its time as a CI stage.
+
+The budget of the plan is 15 minutes on 2 cores for every planned cell at
+both corners. pulse_rails/characterise/budget.py counts the runs of each
+planned cell from its input pairs, side states and legal states, and
+projects their time from a calibration on this machine. ``python -m
+pulse_rails.characterise.budget --calibrate`` timed a table set of the
+extracted inverter (6 devices) and of six copies of it sharing its pins (36
+devices) at the slow corner, and wrote pulse_rails/characterise/calibration.csv.
+A straight line through the two gives the time per run of each cell.
+
+.. list-table:: Planned cells, runs a corner and projected time per run
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - runs
+     - ms a run
+   * - pr_2n2n2p_inv_1, pr_2n2n2p_buf_1
+     - 6
+     - 56
+     - 42
+   * - pr_ecrl_inv_1
+     - 4
+     - 56
+     - 42
+   * - pr_pfal_nand2_1, pr_pfal_nor2_1
+     - 8
+     - 112
+     - 51
+   * - pr_pfal_xor2_1
+     - 12
+     - 116
+     - 69
+   * - pr_pfal_mux2_1
+     - 12
+     - 176
+     - 69
+   * - pr_2n2n2p_fa_1
+     - 36
+     - 338
+     - 178
+   * - pr_tie_1
+     - 4
+     - 1
+     - 42
+   * - pr_cmos2dr_1
+     - 8
+     - 56
+     - 51
+   * - pr_dr2cmos_1
+     - 10
+     - 106
+     - 60
+
+All of them together project to 2.0 minutes on 2 cores, and
+tests/test_characterise.py fails when the projection passes 15 minutes. Note
+that the calibration times runs of the inverter's length. PFAL cells flip in
+several nanoseconds at the slow corner (doc/template.rst), so their windows
+will be longer and their runs slower, and the calibration will be repeated
+once the MUX2 exists.

@@ -9,19 +9,21 @@ The cells follow the ECRL, 2N-2N2P and PFAL families of the thesis on adiabatic 
 On a fresh machine two commands do all the set-up and the work:
 
 ```
-make        # draw the cells into build/gds and build the LEF and Verilog views under build/
-make test   # pytest, then signoff run on what was just built
+make        # draw the cells, extract them, characterise them and build every view under build/
+make test   # pytest, then signoff run on what make built
 ```
 
 `make` and `make test` expect a Python 3.11 virtual environment in `.venv` with the packages of pyproject.toml. `.ci/run` creates it (`python3 -m venv .venv && .venv/bin/pip install -e .`), then runs both commands and prints the open items and the time of each stage.
 
-Other targets: `make update-views` copies the views just built over the committed ones in lef/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make sizing` reruns the static-flip sizing study (about a minute on 8 cores) and `make pending` prints the open items.
+`make` runs `signoff extract` for the netlists in build/extracted and our own characteriser for the Liberty files in build/lib (doc/characterisation.rst), then writes the LEF and the Verilog, whose delays come from the typical Liberty.
+
+Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make sizing` reruns the static-flip sizing study (about a minute on 8 cores) and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
 
 ## Sign-off
 
 The library is signed off by `signoff`, a tool that the project needs and that comes with the machine (`signoff help`). signoff/pulse_rails.toml configures it, and signoff/pulse_rails.limits.toml is an equal copy of the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. That file also lists every cell, deck, fault and study of the requirements that is not built yet, so no release can be made while it holds a row.
 
-Logic cells are judged in static mode. PC is a bias port held at VDD, each dual-rail input pair switches together, and the cell must then behave as its static function. Behaviour around the power clock is judged by our own four-phase bench, which is still on the pending list.
+Logic cells are judged in static mode. PC is a bias port held at VDD, each dual-rail input pair switches together, and the cell must then behave as its static function. Behaviour around the power clock is judged by our own four-phase bench (doc/fourphase.rst), and the static-flip bench holds every cell's flip with PC at VDD. Both run under `signoff run` as [[bench]] entries at each locked corner.
 
 ## Tools and packages
 
@@ -34,8 +36,10 @@ The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROA
 | rules/ | rule-table extractor, the generated rule table, the row template |
 | pulse_rails/layout/ | gdstk generators of the cells |
 | pulse_rails/views/ | LEF and Verilog writers |
+| pulse_rails/characterise/ | our own ngspice characteriser, Liberty writer and budget |
+| pulse_rails/benches/ | four-phase and static-flip benches, run by signoff as commands |
 | spice/ | schematics, written apart from the layout |
-| lef/, verilog/ | committed views, generated |
+| lef/, lib/, verilog/ | committed views, generated |
 | benches/ | ngspice benches run by signoff |
 | signoff/ | sign-off configuration, locked limits copy, open items |
 | tests/ | pytest suites, with cases/ (our own inputs) and faults/ (deliberate-bug patches) |
