@@ -1,13 +1,12 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from itertools import product
 
 import numpy
 import pytest
-from conftest import copy_generators
+from conftest import planted_model
 
 from pulse_rails import spice
 from pulse_rails.benches import fourphase
@@ -15,7 +14,6 @@ from pulse_rails.benches.fourphase import BenchError, Judgement, Sample
 from pulse_rails.cells import BY_NAME, Cell
 
 ROOT = fourphase.ROOT
-FAULTS = ROOT / "tests" / "faults"
 INVERTER = BY_NAME["pr_2n2n2p_inv_1"]
 PAIR_AND = Cell("pair_and", "pfal", ("A", "B"), {"Y": "A & B"})
 VDD = 1.2
@@ -235,20 +233,7 @@ def test_recover_is_null_while_pc_is_at_ten_percent_slow(tmp_path, monkeypatch, 
 
 def test_combinational_model_disagrees_where_a_null_input_changes_the_value(tmp_path):
     extracted_inverter()
-    copy = tmp_path / "copy"
-    copy_generators(copy)
-    patched = subprocess.run(
-        ["patch", "-p1", "--forward", "--batch", "-i", str(FAULTS / "verilog_combinational.patch")],
-        cwd=copy, capture_output=True, text=True, timeout=60,
-    )
-    assert patched.returncode == 0, f"fault patch did not apply:\n{patched.stdout}{patched.stderr}"
-    faulty = tmp_path / "faulty.v"
-    written = subprocess.run(
-        [sys.executable, "-m", "pulse_rails.views.verilog", "--out", str(faulty)],
-        cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True, timeout=60,
-    )
-    assert written.returncode == 0, written.stderr
-
+    faulty = planted_model(tmp_path)
     # The words are 0001011100. With both input rails null the planted model gives
     # Y = !0 = 1 in hold, where the latch keeps the stored 0 of the four A = 1 words.
     word_list = fourphase.words(INVERTER)

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,14 +5,13 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import copy_generators
+from conftest import planted_model
 
 from pulse_rails.cells import CELLS, Cell
 from pulse_rails.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FAULTS = ROOT / "tests" / "faults"
 RESULT = re.compile(r"^RESULT checks=(\d+) errors=(\d+)$", re.MULTILINE)
 
 
@@ -123,20 +121,7 @@ def test_every_pair_must_be_valid(tmp_path):
 # planted fault
 
 def test_combinational_model_fails_chain(tmp_path):
-    copy = tmp_path / "copy"
-    copy_generators(copy)
-    patched = subprocess.run(
-        ["patch", "-p1", "--forward", "--batch", "-i", str(FAULTS / "verilog_combinational.patch")],
-        cwd=copy, capture_output=True, text=True, timeout=60,
-    )
-    assert patched.returncode == 0, f"fault patch did not apply:\n{patched.stdout}{patched.stderr}"
-
-    faulty = tmp_path / "faulty.v"
-    written = subprocess.run(
-        [sys.executable, "-m", "pulse_rails.views.verilog", "--out", str(faulty)],
-        cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True, timeout=60,
-    )
-    assert written.returncode == 0, written.stderr
+    faulty = planted_model(tmp_path)
     assert "? !A : 1'bz" in faulty.read_text()
 
     checks, errors, log = run_bench(faulty, "inv_chain_tb", tmp_path)
