@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 
-.PHONY: all gds extract lib views update-views rules sizing test pytest signoff pending clean
+.PHONY: all gds extract lib views update-views rules sizing fourphase-load test pytest signoff pending clean
 
 all: gds lib views
 
@@ -36,6 +36,10 @@ rules:
 # static-flip sizing study on schematic netlists; rewrites doc/reports/static_flip_sizing.md
 sizing:
 	$(PYTHON) -m pulse_rails.study.sizing
+
+# largest output load in four-phase operation; rewrites doc/reports/fourphase_load.md
+fourphase-load: extract
+	$(PYTHON) -m pulse_rails.study.fourphase_load
 
 # Each step prints its wall time, which CI shows as a stage. Run make first: the
 # tests and sign-off judge what it built.

@@ -92,7 +92,12 @@ The inverter is the circuit of the thesis on adiabatic logic for low-power integ
 
 Every device is 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
 
-.. list-table:: Pins of pr_2n2n2p_inv_1, from the committed Liberty (make lib)
+In four-phase operation an output must not carry more than the largest load
+at which both rails are back below VDD/2 after recover at every corner
+(doc/reports/fourphase_load.md, from ``make fourphase-load``). Static mode has
+no such limit inside the Liberty tables.
+
+.. list-table:: Pins of pr_2n2n2p_inv_1, capacitance from the committed Liberty (make lib)
    :header-rows: 1
 
    * - pin
@@ -104,7 +109,7 @@ Every device is 0.30 um wide, the narrowest Activ that takes a contact with its 
      - 0.913
      - 0.888
    * - Y, Y_N
-     - output, at most 50 fF
+     - output, at most 16 fF in four-phase operation, 50 fF in static mode
      -
      -
    * - PC

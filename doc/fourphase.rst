@@ -305,5 +305,8 @@ its end instead, and tests/test_fourphase.py keeps the 10% case as an
 expected failure. Even the very end of recover fails at the slow corner from
 about 17 fF on each rail, while the characterisation loads go to 50 fF. The
 statement that both outputs are below VDD/2 during wait therefore holds only
-up to a load, and the largest output load in four-phase operation stands on
-the pending list until the cell table gives it.
+up to a load. ``make fourphase-load`` (python -m pulse_rails.study.fourphase_load)
+finds that load for every logic cell by bisecting the bench's load at each
+corner, and writes doc/reports/fourphase_load.md. For the inverter it found
+36.98 fF at the typical corner and 16.31 fF at the slow one, so the cell
+table limits the load on each output rail in four-phase operation to 16 fF.

@@ -188,7 +188,7 @@ def probes(cell):
     return rails(cell.outputs) + [f"pc{CELL_CLOCK}", f"pc{CELL_CLOCK - 1}"] + rails(cell.inputs)
 
 
-def spice_deck(cell, word_list, vdd, header, netlists):
+def spice_deck(cell, word_list, vdd, header, netlists, load_ff=LOAD_FF):
     lines = [
         f"* four-phase bench, {cell.name} on PC{CELL_CLOCK}",
         f".include {header}",
@@ -208,7 +208,7 @@ def spice_deck(cell, word_list, vdd, header, netlists):
 
     nets = {"PC": f"pc{CELL_CLOCK}", "VDD": "vdd", "VSS": "vss"}
     lines += ["", f"Xdut {' '.join(nets.get(port, port) for port in cell.ports)} {cell.name}"]
-    lines += [f"C{rail} {rail} 0 {LOAD_FF:g}f" for rail in rails(cell.outputs)]
+    lines += [f"C{rail} {rail} 0 {load_ff:g}f" for rail in rails(cell.outputs)]
     lines += [
         "",
         ".control",
@@ -377,22 +377,22 @@ def figures(judgements):
 
 # runs
 
-def run_cell(cell, folder, header, netlists, model):
+def run_cell(cell, folder, header, netlists, model, load_ff=LOAD_FF):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.header_vdd(header)
     word_list = words(cell)
     sample_list = samples(len(word_list))
 
-    run_ngspice(folder, spice_deck(cell, word_list, vdd, header, netlists))
+    run_ngspice(folder, spice_deck(cell, word_list, vdd, header, netlists, load_ff))
     times, volts = read_rails(folder / "rails.txt", probes(cell), stop_ps(len(word_list)))
     model_values = run_model(folder, model, cell, word_list, sample_list)
     return word_list, judge(cell, sample_list, times, volts, model_values, vdd)
 
 
-def log_lines(cell, vdd, word_list, judgements, seconds):
+def log_lines(cell, vdd, word_list, judgements, seconds, load_ff=LOAD_FF):
     inputs = "".join(cell.inputs)
     lines = [
-        f"# {cell.name} on PC{CELL_CLOCK}, VDD {vdd:g} V, {LOAD_FF:g} fF on each output rail, "
+        f"# {cell.name} on PC{CELL_CLOCK}, VDD {vdd:g} V, {load_ff:g} fF on each output rail, "
         f"{len(word_list)} words, {seconds:.1f} s",
         f"# period {inputs:>6} phase     time_ns output  V_true  V_comp  ngspice  model  margin_mv",
     ]
