@@ -239,3 +239,126 @@ simulated for them.
        four-phase bench changes A just outside both ends of that window.
      - The four-phase bench on pr_cmos2dr_1. The cell comes with the input
        and output cells and is not built yet (pending).
+
+Third review
+------------
+
+Once the template computed its edges from the rules and the characteriser
+and the four-phase and static-flip benches existed, a reviewer who had no
+part in them read the requirements, the plan and this work, and ran cases
+through the project's own code on this machine. The MUX2 and the full adder
+were not drawn yet, so the reviewer wrote schematic netlists with the sizes
+of doc/template.rst and ran them through ``fourphase.run_cell``,
+``static_flip.run_cell`` and the characteriser. Schematic netlists have no
+layout parasitics, so the extracted cells will be somewhat worse.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The PFAL MUX2 (trees 2.0/0.13, latch NMOS 0.15/0.50, PMOS 0.15/0.30)
+       in the four-phase bench with 10 fF a rail. At typical 70 of 260
+       samples disagree, at slow 132 (a recover residue of 0.612 V against
+       VDD/2 = 0.54 V). At slow it fails even unloaded, because the residue
+       climbs from 0.517 to 0.577 V in wait while the new inputs switch on
+       the 2 um tree gates. Hold is right in every run.
+     - high
+     - Not fixed yet. The fix must keep the static flip, so narrower trees
+       alone will not do. A discharge of the outputs in wait (an NMOS to
+       VSS gated by the clock two phases on) or another latch sizing is to
+       be studied on the drawn cell.
+     - The four-phase bench on the extracted pr_pfal_mux2_1. Until it
+       passes, its failure stands in signoff/pending with this reason.
+   * - T2
+     - The 2N-2N2P full adder (trees 0.30/0.13, latch 0.15/0.13) at slow
+       with 10 fF a rail leaves 0.5458 V after recover against 0.540 V, so
+       every recover sample disagrees. It passes at 8 fF and at typical.
+     - high
+     - Not fixed yet. A wider latch PMOS recovers better, and the static
+       flip then needs wider stacks (0.5 um against a 0.30/0.13 latch in the
+       sizing study).
+     - The four-phase bench on the extracted pr_2n2n2p_fa_1, and its load
+       limit from ``make fourphase-load``.
+   * - T3
+     - Liberty input capacitance is taken with PC at VDD, but in four-phase
+       operation an input rises while its cell's PC is at 0 V. The MUX2's
+       S at slow takes 6.32 fF that way against 3.37 fF with PC at VDD, so
+       the block's select line, which feeds four MUX2, carries about 25 fF
+       a rail, past the inverter's four-phase load limit of 16 fF.
+     - medium
+     - Not fixed yet. The four-phase load study will measure each input's
+       charge with PC at 0 V, and the cell table will state the fan-out
+       that the load limit allows. The block will buffer the select line.
+     - A pending row until the study measures it.
+   * - T4
+     - The static_flip_settle row limits an unloaded settle to 10 ns, but
+       its wording promised a 10 ns static step for every gate in a block.
+       The MUX2 at slow settles in 5.6 ns unloaded and 13.2 ns with 10 fF.
+     - medium
+     - The row's wording now says what it judges, the settle with no load
+       beyond the cell's own wiring. Under load the Liberty delays give the
+       settle. The limit is unchanged.
+     - The static_flip bench, and the Liberty tables that arcs checks.
+   * - T5
+     - The MUX2's output transition at slow runs from 3.9 to 40.6 ns over
+       the table, while the input-slew index stops at 5 ns, so a gate that
+       it drives is looked up beyond its table.
+     - medium
+     - Each output's ``max_capacitance`` is now the load at which its
+       slowest transition reaches 5 ns at that corner, and each output gets
+       ``max_transition : 5``. The index keeps to 5 ns.
+     - The load-limit tests of tests/test_characterise.py, and liberty.
+   * - T6
+     - The budget model projects 69 ms a run for the MUX2, but its sessions
+       took 0.23 to 0.53 s a run, because its windows follow its slow
+       response (88 to 456 ns) while the step stays tied to the input ramp.
+       All PFAL cells at that rate make at least 4.3 minutes, still under 15.
+     - medium
+     - Not fixed yet. The calibration will be repeated on the drawn MUX2's
+       own sessions.
+     - tests/test_characterise.py against the new calibration.
+   * - T7
+     - doc/template.rst gave the MUX2's latch PMOS as 0.15/0.13 um, and the
+       tap-pitch check still used the old NMOS zone top (19.17 um).
+     - low
+     - Both corrected (0.15/0.30 um, and 19.41 um, still under 20 um).
+     - doc/template.rst.
+   * - T8
+     - ``Cell.ports`` always adds a complement and PC, and the Liberty
+       writer writes combinational arcs only, so neither can hold
+       pr_cmos2dr_1 (A, Y, Y_N) or the sequential pr_dr2cmos_1 (A, A_N, Q,
+       no PC), which the budget already counts.
+     - low
+     - Not fixed yet. Those cells bring explicit single-rail ports, an
+       optional PC and latch arcs with them.
+     - Their pending rows.
+
+Full adiabatic model in sign-off
+--------------------------------
+
+The plan asked to try a full adiabatic model in sign-off on one cell, and to
+keep it only if sign-off's checks pass on it with nothing eased. It was tried
+on pr_2n2n2p_inv_1 with sign-off's own keys: PC as a driven input instead of
+a bias, ``legal = "(A ^ A_N) | !(A | A_N)"`` so that the null pair is legal,
+``step_ns = 5``, and 24 vectors in four-phase order (wait, evaluate, hold
+with null inputs, recover), once with ``start`` and once with ``precharge =
+"!PC"``. ``signoff run signoff/pulse_rails.toml --only logic`` failed at both
+corners, with 12 of 24 steps different on each output at typical and 9 of 24
+at slow. Every failing step had PC low, where the model gives z and sign-off
+expects the outputs to follow a pull to either rail. They don't, because the
+conducting tree or the latch holds them (R1). Every evaluate and hold step
+agreed, including each hold with null inputs. The check passed only with the
+PC-low steps marked as not judged, which eases it, so static mode stays and
+the four-phase bench judges the behaviour around the power clock.
+
+The four-phase bench itself first judged recover where PC had fallen to 10%
+of VDD. At the slow corner with 10 fF the inverter's high rail was still
+0.5 mV above VDD/2 there, because its PMOS still returns charge. Recover is
+judged at its end instead, and tests/test_fourphase.py keeps the 10% case as
+an expected failure (doc/fourphase.rst).

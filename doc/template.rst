@@ -235,7 +235,7 @@ and one on its last two sites.
 
 The formula errs on the safe side. With taps 38.88 um apart the farthest
 Activ is (38.88 - 0.96) / 2 = 18.96 um along the row from the nearer tie.
-Adding the 2.85 um from the P+ tie to the top of the NMOS zone gives 19.17 um
+Adding the 4.16 um from the P+ tie to the top of the NMOS zone gives 19.41 um
 in a straight line, and the 2.48 um from the N+ tie to the bottom of the
 PMOS zone gives 19.12 um. Both are under 20 um. The kit's LU.a check grows
 the tie's reach inside the NWell only, which works here because the fixed
@@ -295,7 +295,7 @@ at the slow corner (see the last section). They fit the NMOS zone (0.48 to
 two latch NMOS share the
 output contacts of the trees and one VSS contact between them. They are
 0.15 um wide with a 0.50 um channel, so the strip narrows there. The latch
-PMOS (0.15/0.13 um) sit above them in the same poly columns.
+PMOS (0.15/0.30 um) sit above them in the same poly columns.
 
 Eight columns at 0.52 um, two long-channel columns at 0.88 um, 0.30 um for
 the end contacts and 0.21 um of Activ space shared with the neighbours come

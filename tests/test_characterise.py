@@ -335,3 +335,33 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
 def test_unknown_cell_fails(capsys):
     assert run.main(["--cell", "nokit_inv_1", "--out", "/nonexistent"]) == 1
     assert "nokit_inv_1" in capsys.readouterr().err
+
+
+# load limit
+
+def transitions(column_values):
+    return Table([list(column_values) for _ in range(5)])
+
+
+def test_load_limit_by_hand():
+    # 4 ns at 10 fF and 6 ns at 25 fF: 5 ns falls halfway, at 17.5 fF
+    table = transitions([1.0, 2.0, 4.0, 6.0, 9.0])
+    assert liberty.load_limit([table]) == pytest.approx(0.0175)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["slower-first", "slower-last"])
+def test_load_limit_takes_the_slower_table_in_both_orders(order):
+    tables = [transitions([1.0, 2.0, 4.0, 6.0, 9.0]), transitions([1.0, 2.0, 3.0, 4.0, 5.0])][::order]
+    assert liberty.load_limit(tables) == pytest.approx(0.0175)
+
+
+def test_load_limit_just_past_the_slew_index():
+    assert liberty.load_limit([transitions([1.0, 2.0, 3.0, 4.0, 5.0])]) == pytest.approx(0.050)
+    assert liberty.load_limit([transitions([1.0, 2.0, 3.0, 4.0, 5.001])]) < 0.050
+
+
+def test_load_limit_of_a_cell_too_slow_for_any_load():
+    with pytest.raises(LibertyError, match="even at 1 fF"):
+        liberty.load_limit([transitions([5.2, 6.0, 7.0, 8.0, 9.0])])
+    with pytest.raises(LibertyError):
+        liberty.load_limit([])

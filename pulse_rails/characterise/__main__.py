@@ -188,6 +188,8 @@ def view(cell, corner, chosen, sessions, pins, rules):
 
                 # The pair's two rails switch together, so the energy goes with the true rail only.
                 pin.power.append(Power(pair, tables["rise"][2], tables["fall"][2]))
+            pin.max_capacitance = liberty.load_limit([table for arc in pin.arcs for table in
+                                                      (arc.rise_transition, arc.fall_transition)])
             outputs.append(pin)
     return CellView(cell.name, area(cell, rules), inputs, outputs, leakage)
 

@@ -44,6 +44,7 @@ class OutputPin:
     function: str
     arcs: list = field(default_factory=list)
     power: list = field(default_factory=list)
+    max_capacitance: float = LOADS_FF[-1] / 1000  # pF
 
 
 @dataclass
@@ -62,6 +63,27 @@ class CellView:
     leakage: dict  # when: nW
     supply: str = "PC"
     well: str = "VDD"
+
+
+def load_limit(tables, limit=SLEWS_NS[-1]):
+    """Largest load in pF at which every transition of the tables stays within limit ns.
+
+    A slower output would be looked up beyond the input-slew index of the gate it drives.
+    Between grid points the worst transition is taken as linear in load.
+    """
+    if not tables:
+        raise LibertyError("no transition table to take a load limit from")
+    worst = [max(table.values[row][column] for table in tables for row in range(len(SLEWS_NS)))
+             for column in range(len(LOADS_FF))]
+    if worst[0] > limit:
+        raise LibertyError(f"the output is slower than {limit:g} ns even at {LOADS_FF[0]:g} fF "
+                           f"({worst[0]:.3g} ns)")
+    for column in range(1, len(LOADS_FF)):
+        if worst[column] > limit:
+            low, high = LOADS_FF[column - 1], LOADS_FF[column]
+            share = (limit - worst[column - 1]) / (worst[column] - worst[column - 1])
+            return (low + share * (high - low)) / 1000
+    return LOADS_FF[-1] / 1000
 
 
 def _number(value):
@@ -181,7 +203,8 @@ def _cell(view):
             f"      related_power_pin : {view.supply};",
             "      related_ground_pin : VSS;",
             f"      related_bias_pin : {view.well};",
-            f"      max_capacitance : {_number(LOADS_FF[-1] / 1000)};",
+            f"      max_capacitance : {_number(pin.max_capacitance)};",
+            f"      max_transition : {_number(SLEWS_NS[-1])};",
         ]
         for arc in pin.arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.related}";',
