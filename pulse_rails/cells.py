@@ -28,6 +28,7 @@ CELLS = [
     Cell("pr_fill_2", "fill", sites=2),
     Cell("pr_fill_4", "fill", sites=4),
     Cell("pr_2n2n2p_inv_1", "2n2n2p", ("A",), {"Y": "!A"}),
+    Cell("pr_pfal_mux2_1", "pfal", ("A", "B", "S"), {"Y": "S ? B : A"}),
 ]
 
 BY_NAME = {cell.name: cell for cell in CELLS}

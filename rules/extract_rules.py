@@ -22,9 +22,9 @@ COLUMNS = "rule,value,unit,source"
 # Rules the generators read, in the deck's spelling
 RULES_USED = [
     "grid",
-    "Act.b",
-    "Gat.a", "Gat.b", "Gat.c",
-    "Cnt.a", "Cnt.c", "Cnt.d", "Cnt.f",
+    "Act.a", "Act.b",
+    "Gat.a", "Gat.b", "Gat.c", "Gat.d",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "M1.a", "M1.b", "M1.c", "M1.c1",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.c", "M2.c1", "M2.d",

@@ -247,12 +247,13 @@ def test_cell_sits_on_the_template(r, cell):
     assert frame_psd(canvas) == (0, edge.psd_bottom, canvas.width, edge.psd_top)
 
 
-def test_signal_pins_reach_a_metal2_track(r):
-    canvas = library.layout(r, INVERTER)
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell.has_logic], ids=lambda cell: cell.name)
+def test_signal_pins_reach_a_metal2_track(r, cell):
+    canvas = library.layout(r, cell.name)
     kit = library.Kit(r)
     half = kit.pin_width // 2
     columns = range(r.row["pin_x_offset"], canvas.width, r.row["pin_x_pitch"])
-    for port in ("A", "A_N", "Y", "Y_N"):
+    for port in [port for port in cell.ports if port not in ("PC", "VDD", "VSS")]:
         marks = [(x, y) for layer, text, x, y in canvas.labels if layer == layers.METAL1_LABEL and text == port]
         pins = [box for box in boxes(canvas, layers.METAL1_PIN) if any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for x, y in marks)]
         assert any(box[0] <= column - half and column + half <= box[2] and box[3] - box[1] >= kit.pin_length

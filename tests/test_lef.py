@@ -10,6 +10,8 @@ import pytest
 
 from pulse_rails import layers
 from pulse_rails.cells import CELLS, Cell
+from pulse_rails.layout.draw import Rules
+from pulse_rails.layout.library import layout
 from pulse_rails.views import lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,9 +194,10 @@ def test_classes_of_tap_and_fill(tmp_path):
 
 
 def test_command_line_writes_every_cell(tmp_path):
+    # the generators' own cells, since the sample carries only the inverter's ports
+    rules = Rules()
     for cell in CELLS:
-        width = 0.48 * (cell.sites or 4)
-        sample.draw(tmp_path / f"{cell.name}.gds", name=cell.name, width=width, signals=cell.has_logic)
+        layout(rules, cell.name).write(tmp_path)
     out = tmp_path / "out" / "library.lef"
     ran = subprocess.run(
         [sys.executable, "-m", "pulse_rails.views.lef", "--gds", str(tmp_path), "--out", str(out)],

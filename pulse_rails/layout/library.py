@@ -6,6 +6,7 @@ from pathlib import Path
 from .. import layers
 from ..cells import BY_NAME, CELLS
 from .draw import LayoutError, Rules, snap_down, snap_up
+from .mux2 import pfal_mux2
 from .row import check_zones, edges, frame, side_margin, site_count
 
 
@@ -189,7 +190,7 @@ def inv_2n2n2p(r, name):
     return canvas
 
 
-DRAW = {"tap": tap, "fill": fill, "2n2n2p_inv": inv_2n2n2p}
+DRAW = {"tap": tap, "fill": fill, "2n2n2p_inv": inv_2n2n2p, "pfal_mux2": pfal_mux2}
 
 
 def layout(r, name):
