@@ -138,7 +138,7 @@ def edge_energy(cell, corner, edge, point, figures, leakage_watts):
     return {rail: internal / len(moved) * 1e12 for rail in moved}
 
 
-def view(cell, corner, chosen, sessions, pins, rules):
+def view(cell, corner, sessions, pins, rules):
     vdd = corner.vdd
     leakage = {}
     for state in logic.states(cell):
@@ -159,26 +159,39 @@ def view(cell, corner, chosen, sessions, pins, rules):
             function = function_text(cell, output)
             pin = OutputPin(rail, function if rail == output else f"!({function})")
             for pair in cell.inputs:
-                if not arcs.side_states(cell, pair, output):
+                sides = arcs.side_states(cell, pair, output)
+                if not sides:
                     continue
-                side = chosen[(pair, output)]
-                job, outcome = sessions[(pair, side)]
-                points = job.points
+
+                # every side state's edges, sorted by the way they move this rail
+                runs = {"rise": {}, "fall": {}}
+                for side in sides:
+                    if (pair, side) not in sessions:
+                        raise CharacterisationError(f"{cell.name}: no table session of {pair} with {side}")
+                    job, outcome = sessions[(pair, side)]
+                    for rising_input in (True, False):
+                        edge = Edge(pair, rising_input, side)
+                        way = "rise" if arcs.switching(cell, edge)[rail] else "fall"
+                        figures = [outcome.figures[f"{index}{'r' if rising_input else 'f'}"]
+                                   for index in range(len(job.points))]
+                        runs[way][(side, rising_input)] = (job.points, edge, figures)
+                if not all(runs.values()):
+                    raise CharacterisationError(f"{cell.name}: {pair} does not move {rail} both ways")
+
+                # A Liberty arc has no when, so each point takes the slowest side state there.
                 tables = {}
-                for rising_input in (True, False):
-                    edge = Edge(pair, rising_input, side)
-                    rail_rises = arcs.switching(cell, edge)[rail]
-                    way = "rise" if rail_rises else "fall"
+                for way, options in runs.items():
+                    picks = arcs.slowest_each({key: [figures[f"d_{rail.lower()}"] for figures in run[2]]
+                                               for key, run in options.items()})
                     delays, slews, energies = [], [], []
-                    for index, point in enumerate(points):
-                        figures = outcome.figures[f"{index}{'r' if rising_input else 'f'}"]
-                        delays.append(figures[f"d_{rail.lower()}"] * 1e9)
-                        slews.append(figures[f"s_{rail.lower()}"] * 1e9)
-                        energies.append(edge_energy(cell, corner, edge, point, figures, leakage_watts)[rail])
+                    for index, key in enumerate(picks):
+                        points, edge, figures = options[key]
+                        delays.append(figures[index][f"d_{rail.lower()}"] * 1e9)
+                        slews.append(figures[index][f"s_{rail.lower()}"] * 1e9)
+                        energies.append(edge_energy(cell, corner, edge, points[index], figures[index],
+                                                    leakage_watts)[rail])
                     tables[way] = tuple(Table([values[row * len(LOADS_FF):(row + 1) * len(LOADS_FF)]
                                                for row in range(len(SLEWS_NS))]) for values in (delays, slews, energies))
-                if set(tables) != {"rise", "fall"}:
-                    raise CharacterisationError(f"{cell.name}: {pair} does not move {rail} both ways in {side}")
                 sense = arcs.sense(cell, pair, output)
                 if rail != output:
                     sense = arcs.complement_sense(sense)
@@ -207,15 +220,16 @@ def characterise(cells, corners, build=BUILD, workers=None):
                     for corner in corners for cell in cells for pair in cell.inputs for side in candidates(cell, pair)]
     prescans = run_all(prescan_jobs, build, workers)
 
-    # every table of the slowest side states, and the pins
+    # a table set for every side state, and the pins in the slowest one
     chosen = {(corner.name, cell.name): choose_sides(cell, corner, prescans) for corner in corners for cell in cells}
     timing_jobs, pin_jobs = [], []
     for corner in corners:
         for cell in cells:
             sides = chosen[(corner.name, cell.name)]
-            for pair, side in sorted(set((pair, side) for (pair, _), side in sides.items())):
-                centre = prescans[Job("prescan", cell.name, corner, pair, side, (centre_point(),))].figures
-                timing_jobs.append(Job("timing", cell.name, corner, pair, side, grid_points(centre)))
+            for pair in cell.inputs:
+                for side in candidates(cell, pair):
+                    centre = prescans[Job("prescan", cell.name, corner, pair, side, (centre_point(),))].figures
+                    timing_jobs.append(Job("timing", cell.name, corner, pair, side, grid_points(centre)))
             first = {pair: sides[(pair, next(output for output in cell.outputs if (pair, output) in sides))]
                      for pair in cell.inputs}
             pin_jobs.append(Job("pins", cell.name, corner, sides=tuple(first.items())))
@@ -231,7 +245,7 @@ def characterise(cells, corners, build=BUILD, workers=None):
                     sessions[(job.pair, job.side)] = (job, outcome)
             pins = next(outcome for job, outcome in results.items()
                         if job.kind == "pins" and job.corner == corner and job.cell == cell.name)
-            views.append(view(cell, corner, chosen[(corner.name, cell.name)], sessions, pins, rules))
+            views.append(view(cell, corner, sessions, pins, rules))
         libraries[corner.name] = liberty.library(corner, views)
 
     times = [{"corner": job.corner.name, "cell": job.cell, "kind": job.kind, "pair": job.pair,

@@ -85,3 +85,20 @@ def slowest(delays):
         if best is None or delay > delays[best]:
             best = side
     return best
+
+
+def slowest_each(delays):
+    """For each table point, the side state with the longest delay there.
+
+    delays maps a side state to its delays in seconds, one for each point in the same
+    order. Ties go to the side state listed first, as in slowest().
+    """
+    if not delays:
+        raise ArcError("no side state was measured")
+    counts = {len(values) for values in delays.values()}
+    if len(counts) != 1:
+        raise ArcError(f"side states were measured at different numbers of points ({sorted(counts)})")
+    count = counts.pop()
+    if not count:
+        raise ArcError("no table point was measured")
+    return [slowest({side: values[index] for side, values in delays.items()}) for index in range(count)]

@@ -34,7 +34,7 @@ class Planned:
     devices: int
     pairs: int
     prescans: int  # centre-point sessions over every pair and side state
-    tables: int  # 5 by 5 sessions, one for each pair and chosen side state
+    tables: int  # 5 by 5 sessions, one for each pair and side state
     states: int  # legal input states, one leakage point each
 
     @property
@@ -43,17 +43,18 @@ class Planned:
 
 
 # Devices are counted from each cell's circuit in the plan: latch plus trees, and the
-# static inverter or output stage where a cell has one. The full adder's sum and carry
-# can take different slowest side states, so each pair may need two table sessions.
+# static inverter or output stage where a cell has one. Every side state that lets a
+# pair move an output gets its own table session, since each table point takes the
+# slowest of them.
 PLANNED = (
     Planned("pr_2n2n2p_inv_1", 6, 1, 1, 1, 2),
     Planned("pr_2n2n2p_buf_1", 6, 1, 1, 1, 2),
     Planned("pr_ecrl_inv_1", 4, 1, 1, 1, 2),
     Planned("pr_pfal_nand2_1", 8, 2, 2, 2, 4),
     Planned("pr_pfal_nor2_1", 8, 2, 2, 2, 4),
-    Planned("pr_pfal_xor2_1", 12, 2, 4, 2, 4),
-    Planned("pr_pfal_mux2_1", 12, 3, 6, 3, 8),
-    Planned("pr_2n2n2p_fa_1", 36, 3, 12, 6, 8),
+    Planned("pr_pfal_xor2_1", 12, 2, 4, 4, 4),
+    Planned("pr_pfal_mux2_1", 12, 3, 6, 6, 8),
+    Planned("pr_2n2n2p_fa_1", 36, 3, 12, 12, 8),
     Planned("pr_tie_1", 4, 0, 0, 0, 1),
     Planned("pr_cmos2dr_1", 8, 1, 1, 1, 2),
     Planned("pr_dr2cmos_1", 10, 1, 1, 2, 2),
