@@ -24,3 +24,35 @@ module pr_2n2n2p_inv_1 (A, A_N, Y, Y_N, PC);
     (A_N => Y_N) = (0.6778, 0.3994);
   endspecify
 endmodule
+
+// pr_pfal_mux2_1: Y = S ? B : A
+module pr_pfal_mux2_1 (A, A_N, B, B_N, S, S_N, Y, Y_N, PC);
+  input A, A_N, B, B_N, S, S_N;
+  output Y, Y_N;
+  input PC;
+
+  reg stored_Y;
+
+  always @(*)
+    if ((A ^ A_N) === 1'b1 && (B ^ B_N) === 1'b1 && (S ^ S_N) === 1'b1) begin
+      stored_Y = S ? B : A;
+    end
+
+  assign Y = PC ? stored_Y : 1'bz;
+  assign Y_N = PC ? !stored_Y : 1'bz;
+
+  specify
+    (A => Y) = (4.238, 4.624);
+    (A_N => Y) = (4.238, 4.624);
+    (B => Y) = (4.219, 4.605);
+    (B_N => Y) = (4.219, 4.605);
+    (S => Y) = (4.22, 4.542);
+    (S_N => Y) = (4.22, 4.542);
+    (A => Y_N) = (4.236, 4.625);
+    (A_N => Y_N) = (4.236, 4.625);
+    (B => Y_N) = (4.217, 4.607);
+    (B_N => Y_N) = (4.217, 4.607);
+    (S => Y_N) = (4.22, 4.542);
+    (S_N => Y_N) = (4.22, 4.542);
+  endspecify
+endmodule
