@@ -1,9 +1,15 @@
+import ast
+import os
+import shutil
+import subprocess
+import sys
+
 import pytest
 
 from pulse_rails import layers
 from pulse_rails.layout import library, mux2
 from pulse_rails.layout.draw import LayoutError, Rules
-from pulse_rails.rules import template
+from pulse_rails.rules import ROOT, template
 
 from test_layout import boxes, changed_table
 
@@ -72,3 +78,23 @@ def test_select_pin_just_past_the_vdd_rail():
     library.layout(with_rail(1.86), MUX2)
     with pytest.raises(LayoutError, match="VDD rail"):
         library.layout(with_rail(1.87), MUX2)
+
+
+def test_planted_swap_trades_the_s_and_b_pins(r, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "pulse_rails", copy / "pulse_rails", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "rules", copy / "rules")
+    patched = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i",
+                              str(ROOT / "tests" / "faults" / "mux2_select_data_swapped.patch")],
+                             cwd=copy, capture_output=True, text=True, timeout=60)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    drawn = subprocess.run([sys.executable, "-c",
+                            "from pulse_rails.layout import library; from pulse_rails.layout.draw import Rules; "
+                            f"print(library.layout(Rules(), '{MUX2}').labels)"],
+                           cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)},
+                           capture_output=True, text=True, timeout=60)
+    assert drawn.returncode == 0, drawn.stderr
+    faulty = {text: (x, y) for _, text, x, y in ast.literal_eval(drawn.stdout)}
+    clean = {text: (x, y) for _, text, x, y in library.layout(r, MUX2).labels}
+    assert (faulty["S"], faulty["B"]) == (clean["B"], clean["S"])
+    assert all(faulty[port] == clean[port] for port in clean if port not in ("S", "B"))

@@ -1,10 +1,4 @@
-"""PFAL multiplexer pr_pfal_mux2_1 (Y = S ? B : A) on the row template.
-
-One NMOS strip holds both trees with the latch NMOS between them, and the latch
-PMOS sit above in the same poly columns. The left tree is the mirror image of the
-right one, so that S and S_N each leave their trees on nested poly lines that run
-over the PMOS and cross every Metal1 wire of the cell underneath.
-"""
+"""PFAL multiplexer pr_pfal_mux2_1 (Y = S ? B : A) on the row template."""
 
 from .. import layers
 from .draw import LayoutError
@@ -46,13 +40,15 @@ def pfal_mux2(r, name):
 
     kit = Kit(r)
     row, edge, grid = r.row, edges(r), r.grid
-    contact, half_contact, endcap = kit.contact, kit.contact // 2, kit.endcap
+    half_contact, endcap = kit.contact // 2, kit.endcap
     half_gate, half_pad, half_line = r["Gat.a"] // 2, kit.poly_pad // 2, kit.line // 2
     half_diffusion = kit.diffusion_width // 2
     narrow_n, length_n = narrow_width(r, LATCH_NMOS[0]), LATCH_NMOS[1]
     narrow_p, length_p = narrow_width(r, LATCH_PMOS[0]), LATCH_PMOS[1]
 
-    # columns of the left half, from the left end of the strip
+    # Columns of the left half, from the left end of the strip. The left tree is the
+    # stick's mirror image, so the S gates lie inside the S_N gates and the select
+    # lines above the PMOS can nest.
     to_gate = kit.gate_pitch // 2
     series = r["Gat.a"] + r["Gat.b"]
     x = {"Y_a": 0}
