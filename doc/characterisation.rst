@@ -69,11 +69,16 @@ shorter of the input ramp and a twentieth of the run, so fast edges are
 followed closely and slow ones do not cost more than they need. A measure
 that finds no crossing in its window fails the session and so the whole run.
 
-For a pair whose other inputs can hold several states that move an output
-(the MUX2's select, for example), a pre-scan runs every such side state at
-the centre point, and the table set is run only for the slowest one. A
-Liberty arc carries no ``when``, so its tables must be those of its slowest
-side state.
+A pair whose other inputs can hold several states that move an output (the
+MUX2's select, for example) gets a table set for every such side state. A
+Liberty arc carries no ``when``, so each point of its tables takes the side
+state with the longest delay there, with that state's slew and energy. One
+side state for the whole table is not enough. In the MUX2 the output whose
+tree has the idle data device switched on carries that device's inner node,
+so B falling with A = 1 moves Y 7% later than with A = 0, while B rising is
+slower with A = 0. A pre-scan at the centre point still runs every side state
+first, to scale each table set's windows and to choose the state in which
+pin capacitance is measured.
 
 The energy of an edge is the charge drawn from PC and VDD times VDD, less
 leakage over the run and less CV\ :sup:`2` for each rail that rises into its
@@ -177,15 +182,15 @@ A straight line through the two gives the time per run of each cell.
      - 51
    * - pr_pfal_xor2_1
      - 12
-     - 116
+     - 216
      - 69
    * - pr_pfal_mux2_1
      - 12
-     - 176
+     - 326
      - 69
    * - pr_2n2n2p_fa_1
      - 36
-     - 338
+     - 638
      - 178
    * - pr_tie_1
      - 4
@@ -200,9 +205,12 @@ A straight line through the two gives the time per run of each cell.
      - 106
      - 60
 
-All of them together project to 2.0 minutes on 2 cores, and
+All of them together project to 3.2 minutes on 2 cores, and
 tests/test_characterise.py fails when the projection passes 15 minutes. Note
 that the calibration times runs of the inverter's length. PFAL cells flip in
 several nanoseconds at the slow corner (doc/template.rst), so their windows
-will be longer and their runs slower, and the calibration will be repeated
-once the MUX2 exists.
+are longer and their runs slower. In the ``make lib`` run of the commit that
+added the MUX2 (build/lib/times.json, 3 workers), its six table sets took
+10.9 to 15.0 s each at the typical corner (12.2 s on average) and 25.9 to
+31.1 s at the slow one (28.3 s), that is 0.24 and 0.57 s a run against the
+69 ms projected. The calibration will be repeated with the MUX2.

@@ -310,3 +310,47 @@ finds that load for every logic cell by bisecting the bench's load at each
 corner, and writes doc/reports/fourphase_load.md. For the inverter it found
 36.98 fF at the typical corner and 16.31 fF at the slow one, so the cell
 table limits the load on each output rail in four-phase operation to 16 fF.
+
+PFAL multiplexer
+----------------
+
+pr_pfal_mux2_1 does not pass the bench. ``signoff run
+signoff/pulse_rails.toml`` on the commit that added it counts 66
+disagreements at the typical corner (worst margin -2.2 mV) and 127 at the
+slow one (-71.6 mV), all of them the MUX2's, over 65 words of its three
+pairs. Every hold sample agrees. The recover sample fails in all 65 words at
+both corners, because the rail that was high is still at 0.602 V (typical) or
+0.612 V (slow) when PC1 is back at 0 V. Where the next word does not
+discharge that rail, the residue lasts into wait and the next evaluate, which
+adds one disagreement at the typical corner and 62 at the slow one.
+
+The PFAL latch returns its charge through the PMOS alone, since the trees are
+off once the inputs are null, and the sizing study made that PMOS weak
+(0.15/0.30 um) so that the trees can flip the latch in static mode. The
+schematic netlist (spice/pr_pfal_mux2_1.spice) gives the same residue, 0.6024
+V and 0.6118 V, so the layout adds little to it. The table gives the residue
+at the end of recover and the disagreements for other loads on each rail,
+with ``LOAD_FF`` set to each value and the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 fF
+     - 5 fF
+     - 10 fF
+   * - typical, residue (V) and disagreements
+     - 0.531, 0
+     - 0.567, 0
+     - 0.602, 66
+   * - slow, residue (V) and disagreements
+     - 0.529, 32
+     - 0.571, 111
+     - 0.612, 127
+
+The typical corner passes at 1 and 5 fF with worst margins of only 0.03 and
+1.2 mV. At the slow corner the cell fails even with 1 fF. The residue of 0.529 V
+passes recover, but where the next word leaves that rail floating, it rises
+past 0.540 V during wait while the next inputs rise (0.542 to 0.561 V). The
+row fourphase_agreement therefore fails, and cell:pr_pfal_mux2_1 stays on the
+pending list, until the latch or the bench changes.

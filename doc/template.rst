@@ -300,7 +300,9 @@ PMOS (0.15/0.30 um) sit above them in the same poly columns.
 Eight columns at 0.52 um, two long-channel columns at 0.88 um, 0.30 um for
 the end contacts and 0.21 um of Activ space shared with the neighbours come
 to 6.43 um, so the MUX2 takes 14 sites (6.72 um). Closing up the series
-devices around the four ``x`` nodes would bring it to 12 sites. S and S_N
+devices around the four ``x`` nodes would bring it to 12 sites. The drawn
+cell does that and takes 12 sites, with its left tree in the mirror order of
+the stick (doc/cells.rst). S and S_N
 each drive 4 um of tree gate and the data inputs 2 um each. Scaled from the
 design review's 18 to 24 fF for 12 um of gate on S, that is about 6 to 8 fF
 on S and S_N and 3 to 4 fF on A, A_N, B and B_N. The cell table will give the
