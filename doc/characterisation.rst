@@ -45,8 +45,8 @@ impedance while PC is low (review finding R1). The four-phase bench
 Method
 ------
 
-Each table is 5 by 5: input slew 0.01, 0.1, 0.5, 1.5 and 5 ns (20% to 80%)
-against 1, 5, 10, 25 and 50 fF. The load goes on both rails of every output
+Each table is 6 by 5: input slew 0.01, 0.1, 0.5, 1.5, 5 and 50 ns (20% to
+80%) against 1, 5, 10, 25 and 50 fF. The load goes on both rails of every output
 pair, as sign-off's ``arcs`` check loads them. Delays are taken from 50% of
 the input to 50% of the output, and slews from 20% to 80%. The input is a
 straight ramp whose full swing lasts slew / 0.6, and the complement rail
@@ -55,8 +55,8 @@ before its edge.
 
 One ngspice session runs a whole table set. It holds the cell, a source on
 each input rail and a capacitor on each output rail, and its control block
-loops over the 25 points with ``alter`` on the sources and loads. Each point
-runs the true rail rising and then falling, so a session holds 50
+loops over the 30 points with ``alter`` on the sources and loads. Each point
+runs the true rail rising and then falling, so a session holds 60
 transients, and every transient measures all the rails that the edge moves.
 The sessions use one thread each and are spread over a pool as large as the
 machine's core count. The solver settings are those of sign-off's own arcs
@@ -65,9 +65,23 @@ runs (gear, reltol 1e-3), so that both see the same circuit.
 The window after the input edge is scaled from the cell's response at the
 centre point (0.5 ns, 10 fF): 1 ns plus the ramp plus four times the centre
 delay and slew, scaled up with load above 10 fF. The maximum step is the
-shorter of the input ramp and a twentieth of the run, so fast edges are
-followed closely and slow ones do not cost more than they need. A measure
-that finds no crossing in its window fails the session and so the whole run.
+shortest of the input ramp, a twentieth of the run and a quarter of the
+centre output slew, so fast edges are followed closely and slow ones do not
+cost more than they need. The last term keeps the step shorter than the
+latch's own flip under a slow edge. Without it the MUX2 with a 50 ns edge and
+1 fF took 10.5 ns steps at the typical corner and ngspice stopped with
+"timestep too small" on Y, while 4.2 ns and 2 ns steps gave the same delay
+within 0.01%. A measure that finds no crossing in its window fails the
+session and so the whole run.
+
+The 50 ns point was added with the MUX2, whose outputs at the slow corner take
+6.1 ns from a 10 ps edge into 1 fF, already past the old top of 5 ns, and 43
+ns from a 5 ns edge into 50 fF. The index must cover the transitions that
+the cells' outputs give, so that a driven gate is never looked up beyond its
+table. Each output's ``max_capacitance`` is the load at which its slowest
+transition reaches the top of the index (``load_limit()`` in
+pulse_rails/characterise/liberty.py). That is 31.9 fF for the MUX2's outputs at
+the slow corner and 50 fF everywhere else.
 
 A pair whose other inputs can hold several states that move an output (the
 MUX2's select, for example) gets a table set for every such side state. A
@@ -149,8 +163,11 @@ Time and budget
 
 In the run above each table set took 1.5 s at the typical corner and 2.0 s
 at the slow one, about 40 ms for each of its 50 transients, and the whole
-characterisation took 2.5 s of wall time on 8 workers. ``make lib`` prints
-its time as a CI stage.
+characterisation took 2.5 s of wall time on 8 workers. With the 50 ns row and
+the flip term of the step, the ``make lib`` run of the commit that added the
+MUX2 took 5.1 and 4.1 s for the inverter's 60 transients (build/lib/times.json,
+3 workers), and 102 s of wall time for both cells. ``make lib`` prints its
+time as a CI stage.
 
 The budget of the plan is 15 minutes on 2 cores for every planned cell at
 both corners. pulse_rails/characterise/budget.py counts the runs of each
@@ -170,27 +187,27 @@ A straight line through the two gives the time per run of each cell.
      - ms a run
    * - pr_2n2n2p_inv_1, pr_2n2n2p_buf_1
      - 6
-     - 56
+     - 66
      - 42
    * - pr_ecrl_inv_1
      - 4
-     - 56
+     - 66
      - 42
    * - pr_pfal_nand2_1, pr_pfal_nor2_1
      - 8
-     - 112
+     - 132
      - 51
    * - pr_pfal_xor2_1
      - 12
-     - 216
+     - 256
      - 69
    * - pr_pfal_mux2_1
      - 12
-     - 326
+     - 386
      - 69
    * - pr_2n2n2p_fa_1
      - 36
-     - 638
+     - 758
      - 178
    * - pr_tie_1
      - 4
@@ -198,19 +215,18 @@ A straight line through the two gives the time per run of each cell.
      - 42
    * - pr_cmos2dr_1
      - 8
-     - 56
+     - 66
      - 51
    * - pr_dr2cmos_1
      - 10
-     - 106
+     - 126
      - 60
 
-All of them together project to 3.2 minutes on 2 cores, and
+All of them together project to 3.8 minutes on 2 cores, and
 tests/test_characterise.py fails when the projection passes 15 minutes. Note
 that the calibration times runs of the inverter's length. PFAL cells flip in
 several nanoseconds at the slow corner (doc/template.rst), so their windows
-are longer and their runs slower. In the ``make lib`` run of the commit that
-added the MUX2 (build/lib/times.json, 3 workers), its six table sets took
-10.9 to 15.0 s each at the typical corner (12.2 s on average) and 25.9 to
-31.1 s at the slow one (28.3 s), that is 0.24 and 0.57 s a run against the
+are longer and their runs slower. In the same run the MUX2's six table sets
+took 15.1 to 17.7 s each at the typical corner (16.3 s on average) and 29.3
+to 32.5 s at the slow one (31.1 s), that is 0.27 and 0.52 s a run against the
 69 ms projected. The calibration will be repeated with the MUX2.

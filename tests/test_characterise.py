@@ -12,7 +12,7 @@ from pulse_rails.characterise import arcs, budget, liberty, simulate
 from pulse_rails.characterise.arcs import ArcError, Edge
 from pulse_rails.characterise.budget import BudgetError, Calibration, Planned
 from pulse_rails.characterise.liberty import LibertyError, Table
-from pulse_rails.characterise.simulate import Point, SimulationError
+from pulse_rails.characterise.simulate import LOADS_FF, SLEWS_NS, Point, SimulationError
 from pulse_rails.spice import ROOT
 from pulse_rails.views import verilog
 from pulse_rails.views.verilog import VerilogError
@@ -101,6 +101,23 @@ def test_maximum_step_follows_the_input_ramp():
     assert slow.max_step_ns == pytest.approx(slow.stop_ns / 20)
 
 
+def test_maximum_step_follows_the_latch_flip_under_a_slow_edge():
+    # a 50 ns edge ramps for 83 ns over a run of 209 ns; the flip allows 1.43 ns
+    flip = simulate.flip_ns(5.73)
+    assert flip == pytest.approx(5.73 / 4)
+    assert Point(50.0, 1.0, 125.0, flip).max_step_ns == pytest.approx(flip)
+    assert Point(50.0, 1.0, 125.0).max_step_ns == pytest.approx((0.1 + 50 / 0.6 + 125.0) / 20)
+    # a fast edge keeps its ramp unless the flip is shorter still
+    assert Point(0.01, 1.0, 2.0, flip).max_step_ns == pytest.approx(0.01 / 0.6)
+    assert Point(0.01, 1.0, 2.0, 0.001).max_step_ns == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("slew", [0.0, -0.1, math.nan])
+def test_flip_needs_a_centre_slew(slew):
+    with pytest.raises(SimulationError, match="centre slew"):
+        simulate.flip_ns(slew)
+
+
 def test_timing_deck_measures_both_rails_on_both_edges(tmp_path):
     netlist = tmp_path / "inv.spice"
     netlist.write_text(".subckt pr_2n2n2p_inv_1 A A_N Y Y_N PC VDD VSS\n.ends\n")
@@ -167,7 +184,7 @@ def test_table_must_be_five_by_five():
 
 
 def test_written_liberty_reads_back():
-    table = Table([[row + column / 10 for column in range(5)] for row in range(5)])
+    table = Table([[row + column / 10 for column in range(len(LOADS_FF))] for row in range(len(SLEWS_NS))])
     pin = liberty.OutputPin("Y", "!A", [liberty.Arc("A", "negative_unate", table, table, table, table)],
                             [liberty.Power("A", table, table)])
     view = liberty.CellView("case_1", 3.5, [liberty.InputPin("A", 0.001, 0.002)], [pin], {"A&!A_N": 0.05})
@@ -274,8 +291,8 @@ CALIBRATION = [Calibration(6, 0.04, 0.2), Calibration(36, 0.16, 0.2)]
 
 
 def test_inverter_runs_by_hand():
-    # two centre runs, 50 table runs, two leakage states, two capacitance edges
-    assert budget.PLANNED[0].runs == 2 + 50 + 2 + 2
+    # two centre runs, 60 table runs, two leakage states, two capacitance edges
+    assert budget.PLANNED[0].runs == 2 + 60 + 2 + 2
 
 
 def test_seconds_per_run_on_the_line():
@@ -286,8 +303,8 @@ def test_seconds_per_run_on_the_line():
 
 def test_projection_by_hand():
     cell = Planned("case", 6, 1, 1, 1, 2)
-    # 56 runs at 40 ms and 3 sessions of 0.2 s, at 2 corners, over 2 cores
-    assert budget.projection([cell], CALIBRATION) == pytest.approx(56 * 0.04 + 3 * 0.2)
+    # 66 runs at 40 ms and 3 sessions of 0.2 s, at 2 corners, over 2 cores
+    assert budget.projection([cell], CALIBRATION) == pytest.approx(66 * 0.04 + 3 * 0.2)
 
 
 def test_budget_just_past_its_limit():
@@ -340,28 +357,30 @@ def test_unknown_cell_fails(capsys):
 # load limit
 
 def transitions(column_values):
-    return Table([list(column_values) for _ in range(5)])
+    return Table([list(column_values) for _ in SLEWS_NS])
 
 
 def test_load_limit_by_hand():
     # 4 ns at 10 fF and 6 ns at 25 fF: 5 ns falls halfway, at 17.5 fF
     table = transitions([1.0, 2.0, 4.0, 6.0, 9.0])
-    assert liberty.load_limit([table]) == pytest.approx(0.0175)
+    assert liberty.load_limit([table], 5.0) == pytest.approx(0.0175)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["slower-first", "slower-last"])
 def test_load_limit_takes_the_slower_table_in_both_orders(order):
     tables = [transitions([1.0, 2.0, 4.0, 6.0, 9.0]), transitions([1.0, 2.0, 3.0, 4.0, 5.0])][::order]
-    assert liberty.load_limit(tables) == pytest.approx(0.0175)
+    assert liberty.load_limit(tables, 5.0) == pytest.approx(0.0175)
 
 
 def test_load_limit_just_past_the_slew_index():
-    assert liberty.load_limit([transitions([1.0, 2.0, 3.0, 4.0, 5.0])]) == pytest.approx(0.050)
-    assert liberty.load_limit([transitions([1.0, 2.0, 3.0, 4.0, 5.001])]) < 0.050
+    top = SLEWS_NS[-1]
+    assert liberty.load_limit([transitions([1.0, 2.0, 3.0, 4.0, top])]) == pytest.approx(0.050)
+    assert liberty.load_limit([transitions([1.0, 2.0, 3.0, 4.0, top + 0.001])]) < 0.050
 
 
 def test_load_limit_of_a_cell_too_slow_for_any_load():
+    top = SLEWS_NS[-1]
     with pytest.raises(LibertyError, match="even at 1 fF"):
-        liberty.load_limit([transitions([5.2, 6.0, 7.0, 8.0, 9.0])])
+        liberty.load_limit([transitions([top + 0.2, top + 1, top + 2, top + 3, top + 4])])
     with pytest.raises(LibertyError):
         liberty.load_limit([])

@@ -46,7 +46,7 @@ def test_each_point_needs_whole_tables(delays, words):
 
 # the Liberty view takes each point from the slower side state
 
-def session(pair, side, slower):
+def session(pair, side, slower, slew_ns=0.5):
     """A table session of made-up figures, each delay 1 ns plus 1 ns where slower(index, rising) holds."""
     figures = {}
     for index in range(POINTS):
@@ -55,7 +55,7 @@ def session(pair, side, slower):
             values = {"q_pc": -50e-15, "q_vdd": 0.0}
             for rail in moved:
                 values[f"d_{rail.lower()}"] = (1.0 + slower(index, rising)) * 1e-9
-                values[f"s_{rail.lower()}"] = (0.5 + slower(index, rising)) * 1e-9
+                values[f"s_{rail.lower()}"] = (slew_ns + slower(index, rising)) * 1e-9
             figures[f"{index}{'r' if rising else 'f'}"] = values
     points = tuple(Point(slew, load, 20.0) for slew in SLEWS_NS for load in LOADS_FF)
     return run.Job("timing", MUX2.name, TYPICAL, pair, side, points), Outcome(figures, 1.0, 2 * POINTS)
@@ -91,4 +91,13 @@ def test_view_without_one_side_state_fails():
         first, second = run.candidates(MUX2, pair)
         sessions[(pair, first)] = session(pair, first, lambda index, rising: False)
     with pytest.raises(run.CharacterisationError, match="no table session"):
+        run.view(MUX2, TYPICAL, sessions, pins(), Rules())
+
+
+def test_view_names_the_output_too_slow_for_the_slew_index():
+    sessions = {}
+    for pair in MUX2.inputs:
+        for side in run.candidates(MUX2, pair):
+            sessions[(pair, side)] = session(pair, side, lambda index, rising: False, SLEWS_NS[-1] + 0.1)
+    with pytest.raises(run.CharacterisationError, match=f"{MUX2.name}, Y at {TYPICAL.name}: .*even at 1 fF"):
         run.view(MUX2, TYPICAL, sessions, pins(), Rules())

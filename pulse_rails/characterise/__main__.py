@@ -98,10 +98,11 @@ def centre_point():
 
 
 def grid_points(centre_figures):
-    """The 5 by 5 points of one session, with windows scaled from its centre response."""
+    """The table points of one session, with windows scaled from its centre response."""
     delay = max(value for values in centre_figures.values() for key, value in values.items() if key.startswith("d_"))
     slew = max(value for values in centre_figures.values() for key, value in values.items() if key.startswith("s_"))
-    return tuple(Point(slew_ns, load_ff, simulate.window_ns(slew_ns, load_ff, delay * 1e9, slew * 1e9))
+    return tuple(Point(slew_ns, load_ff, simulate.window_ns(slew_ns, load_ff, delay * 1e9, slew * 1e9),
+                       simulate.flip_ns(slew * 1e9))
                  for slew_ns in SLEWS_NS for load_ff in LOADS_FF)
 
 
@@ -201,8 +202,11 @@ def view(cell, corner, sessions, pins, rules):
 
                 # The pair's two rails switch together, so the energy goes with the true rail only.
                 pin.power.append(Power(pair, tables["rise"][2], tables["fall"][2]))
-            pin.max_capacitance = liberty.load_limit([table for arc in pin.arcs for table in
-                                                      (arc.rise_transition, arc.fall_transition)])
+            try:
+                pin.max_capacitance = liberty.load_limit([table for arc in pin.arcs for table in
+                                                          (arc.rise_transition, arc.fall_transition)])
+            except LibertyError as error:
+                raise CharacterisationError(f"{cell.name}, {rail} at {corner.name}: {error}") from None
             outputs.append(pin)
     return CellView(cell.name, area(cell, rules), inputs, outputs, leakage)
 

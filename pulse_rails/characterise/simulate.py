@@ -15,7 +15,10 @@ from .arcs import Edge, rails, switching
 DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
-SLEWS_NS = (0.01, 0.1, 0.5, 1.5, 5.0)
+# The top input slew lies past the slowest PFAL output from a 5 ns edge (the MUX2's 43 ns
+# into 50 fF at the slow corner). An output that still leaves the index gets a lower
+# max_capacitance from load_limit().
+SLEWS_NS = (0.01, 0.1, 0.5, 1.5, 5.0, 50.0)
 LOADS_FF = (1.0, 5.0, 10.0, 25.0, 50.0)
 CENTRE = (SLEWS_NS[2], LOADS_FF[2])
 
@@ -41,6 +44,7 @@ class Point:
     slew_ns: float
     load_ff: float
     window_ns: float
+    flip_ns: float = math.inf  # a quarter of the cell's output slew at the centre point
 
     @property
     def ramp_ns(self):
@@ -52,8 +56,12 @@ class Point:
 
     @property
     def max_step_ns(self):
-        """The shorter of the input ramp and a twentieth of the run, so fast edges get fine steps."""
-        return min(self.ramp_ns, self.stop_ns / 20)
+        """The shortest of the input ramp, a twentieth of the run and flip_ns.
+
+        Fast edges get fine steps from their ramp. Under a slow edge a latch still flips
+        at its own speed, and a step much longer than that flip can fail to converge.
+        """
+        return min(self.ramp_ns, self.stop_ns / 20, self.flip_ns)
 
 
 @dataclass
@@ -67,6 +75,13 @@ class Outcome:
 def ramp_ns(slew_ns):
     """Full swing of a straight ramp whose 20% to 80% time is slew_ns."""
     return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def flip_ns(centre_slew_ns):
+    """Longest step that still follows a latch flip, from the cell's output slew at the centre point."""
+    if not centre_slew_ns > 0:
+        raise SimulationError(f"centre slew {centre_slew_ns!r} ns is not positive")
+    return centre_slew_ns / 4
 
 
 def window_ns(slew_ns, load_ff, centre_delay_ns, centre_slew_ns):

@@ -83,7 +83,7 @@ def typical_liberty(folder=ROOT / "lib"):
 def specify_blocks(text):
     """{cell: specify block} from Liberty text, each path at the tables' centre point.
 
-    The centre is the middle input slew and load of the 5 by 5 grid, so every delay lies
+    The centre is an inner input slew and load of the table grid, so every delay lies
     inside its table's range.
     """
     row, column = SLEWS_NS.index(CENTRE[0]), LOADS_FF.index(CENTRE[1])
