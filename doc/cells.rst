@@ -219,7 +219,7 @@ The strip is 5.46 um long between the outer Activ edges, and with half of Act.b 
      - 4.510
      - 4.471
    * - Y, Y_N
-     - output, at most 50 fF
+     - output, in static mode at most 50 fF (typical) and 31.9 fF (slow)
      -
      -
    * - PC
@@ -227,7 +227,7 @@ The strip is 5.46 um long between the outer Activ edges, and with half of Act.b 
      -
      -
 
-A data input drives one 2 um gate and a select input two. The extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) holds 1.36 fF of wiring on S and 1.56 fF on S_N, whose poly runs around the outside of S's, and that difference is the 0.2 fF between their pin capacitances. Y and Y_N carry 1.98 and 1.99 fF of wiring. A data pin's charge depends on the other inputs. Sign-off's arcs check measured 1.08 to 2.75 fF on A and 1.01 to 1.90 fF on B at the typical corner, and the Liberty gives the value in the side state that the characteriser measures, near the low end.
+The MUX2 fails the four-phase bench at the slow corner even with 1 fF on each output, so it has no four-phase load limit yet (doc/fourphase.rst). A data input drives one 2 um gate and a select input two. The extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) holds 1.36 fF of wiring on S and 1.56 fF on S_N, whose poly runs around the outside of S's, and that difference is the 0.2 fF between their pin capacitances. Y and Y_N carry 1.98 and 1.99 fF of wiring. A data pin's charge depends on the other inputs. Sign-off's arcs check measured 1.08 to 2.75 fF on A and 1.01 to 1.90 fF on B at the typical corner, and the Liberty gives the value in the side state that the characteriser measures, near the low end.
 
 The table sets the MUX2 beside the kit's static CMOS multiplexer. Our delays are those of static mode, with PC held at VDD (doc/characterisation.rst).
 

@@ -349,7 +349,8 @@ with ``LOAD_FF`` set to each value and the extracted netlist.
      - 0.612, 127
 
 The typical corner passes at 1 and 5 fF with worst margins of only 0.03 and
-1.2 mV. At the slow corner the cell fails even with 1 fF. The residue of 0.529 V
+1.2 mV, and ``make fourphase-load`` puts its limit at 9.42 fF
+(doc/reports/fourphase_load.md). At the slow corner the cell fails even with 1 fF. The residue of 0.529 V
 passes recover, but where the next word leaves that rail floating, it rises
 past 0.540 V during wait while the next inputs rise (0.542 to 0.561 V). The
 row fourphase_agreement therefore fails, and cell:pr_pfal_mux2_1 stays on the
