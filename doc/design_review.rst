@@ -310,9 +310,12 @@ layout parasitics, so the extracted cells will be somewhat worse.
        the table, while the input-slew index stops at 5 ns, so a gate that
        it drives is looked up beyond its table.
      - medium
-     - Each output's ``max_capacitance`` is now the load at which its
-       slowest transition reaches 5 ns at that corner, and each output gets
-       ``max_transition : 5``. The index keeps to 5 ns.
+     - Each output's ``max_capacitance`` is the load at which its slowest
+       transition reaches the top of the input-slew index at that corner,
+       and each output gets that top as ``max_transition``. The drawn MUX2
+       is slower than 5 ns even into 1 fF at the slow corner, so the index
+       got a sixth row at 50 ns (doc/characterisation.rst), and the MUX2's
+       outputs are limited to 31.9 fF there.
      - The load-limit tests of tests/test_characterise.py, and liberty.
    * - T6
      - The budget model projects 69 ms a run for the MUX2, but its sessions
