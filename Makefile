@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 
-.PHONY: all gds extract lib views update-views rules sizing fourphase-load test pytest signoff pending clean
+.PHONY: all gds extract lib views update-views rules sizing pfal-sizing fourphase-load test pytest signoff pending clean
 
 all: gds lib views
 
@@ -36,6 +36,10 @@ rules:
 # static-flip sizing study on schematic netlists; rewrites doc/reports/static_flip_sizing.md
 sizing:
 	$(PYTHON) -m pulse_rails.study.sizing
+
+# PFAL MUX2 sizes in static and four-phase operation; rewrites doc/reports/pfal_fourphase_sizing.md
+pfal-sizing:
+	$(PYTHON) -m pulse_rails.study.pfal_fourphase
 
 # largest output load in four-phase operation; rewrites doc/reports/fourphase_load.md
 fourphase-load: extract

@@ -127,7 +127,7 @@ The Verilog model evaluates whenever both rails of every input pair differ, what
 PFAL multiplexer
 ----------------
 
-pr_pfal_mux2_1 is the PFAL gate of the thesis (section 2.2.5). Its latch is two cross-coupled inverters with the PMOS sources on PC and the NMOS sources on VSS. The two NMOS trees pull the outputs up from PC, Y through S and then B or through S_N and then A, and Y_N through S and then B_N or through S_N and then A_N. The sizes come from the static-flip sizing study in doc/template.rst, and spice/pr_pfal_mux2_1.spice holds the circuit.
+pr_pfal_mux2_1 is the PFAL gate of the thesis (section 2.2.5). Its latch is two cross-coupled inverters with the PMOS sources on PC and the NMOS sources on VSS. The two NMOS trees pull the outputs up from PC, Y through S and then B or through S_N and then A, and Y_N through S and then B_N or through S_N and then A_N. The sizes are the ones of doc/template.rst, chosen by the static flip and the four-phase bench together, and spice/pr_pfal_mux2_1.spice holds the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -143,13 +143,13 @@ pr_pfal_mux2_1 is the PFAL gate of the thesis (section 2.2.5). Its latch is two 
      - Y_N
      - PC
      - VDD
-     - 0.15/0.30
+     - 0.30/0.13
    * - XP2
      - Y_N
      - Y
      - PC
      - VDD
-     - 0.15/0.30
+     - 0.30/0.13
    * - XN1
      - Y
      - Y_N
@@ -167,29 +167,29 @@ pr_pfal_mux2_1 is the PFAL gate of the thesis (section 2.2.5). Its latch is two 
      - S, B
      -
      - VSS
-     - 2.0/0.13
+     - 3.0/0.13
    * - XN5, XN6 (tree)
      - PC to T2 to Y
      - S_N, A
      -
      - VSS
-     - 2.0/0.13
+     - 3.0/0.13
    * - XN7, XN8 (tree)
      - PC to F1 to Y_N
      - S, B_N
      -
      - VSS
-     - 2.0/0.13
+     - 3.0/0.13
    * - XN9, XN10 (tree)
      - PC to F2 to Y_N
      - S_N, A_N
      -
      - VSS
-     - 2.0/0.13
+     - 3.0/0.13
 
-The layout follows the stick diagram of doc/template.rst with one change. Both trees and the latch NMOS share one strip at the bottom of the NMOS zone, which runs Y, A, S_N, PC, S, B, Y, latch, VSS, latch, Y_N, B_N, S, PC, S_N, A_N, Y_N from left to right. The left tree is drawn in the mirror order of the stick, so the cell is symmetric about its centre and the two S gates lie inside the two S_N gates. Every tree device is a single 2 um finger, and the uncontacted nodes between series gates close up to 0.31 um.
+The layout follows the stick diagram of doc/template.rst with one change. Both trees and the latch NMOS share one strip at the bottom of the NMOS zone, which runs Y, A, S_N, PC, S, B, Y, latch, VSS, latch, Y_N, B_N, S, PC, S_N, A_N, Y_N from left to right. The left tree is drawn in the mirror order of the stick, so the cell is symmetric about its centre and the two S gates lie inside the two S_N gates. Every tree device is a single 3 um finger, and the uncontacted nodes between series gates close up to 0.31 um.
 
-The latch NMOS are 0.15 um wide, so the strip narrows to a 0.15 um band along its bottom edge under their 0.50 um gates. The contacted Activ beside a narrow gate must stop Gat.d (0.07 um) short of the poly and still enclose its contact by Cnt.c, which puts those contacts 0.47 um from the gate centre where a full-width device needs 0.255 um. The latch PMOS sit above in the same poly columns and narrow in the same way under their 0.30 um gates. The cross-coupling contacts lie between the latch gates above the VSS contact, at y = 1.67 um for Y_N and 2.15 um for Y.
+The latch NMOS are 0.15 um wide, so the strip narrows to a 0.15 um band along its bottom edge under their 0.50 um gates. The contacted Activ beside a narrow gate must stop Gat.d (0.07 um) short of the poly and still enclose its contact by Cnt.c, which puts those contacts 0.47 um from the gate centre where a full-width device needs 0.255 um. The latch PMOS sit above in the same poly columns at the full contacted width. The cross-coupling contacts lie between the latch gates above the VSS contact, at y = 1.67 um for Y_N and 2.15 um for Y.
 
 PC comes down from the track through three Via1 and Via2 stacks, one for each tree's middle column and one for the PMOS sources. Each tree's PC contacts fill only the upper part of their column, and the wire that joins the tree's two output columns runs underneath them. S and S_N leave the trees as poly columns that rise past the PMOS and meet above it in two nested poly lines (S at y = 5.68 um, S_N at 6.16 um), which pass under every Metal1 wire of the cell. Each signal pin is a Metal1 pad for a Via1 on its own pin column, A, B, B_N and A_N at y = 2.70 um just above the trees, Y and Y_N on vertical strips from the latch up to the PMOS drains, and S and S_N on the two middle columns above the PMOS.
 
@@ -204,22 +204,22 @@ The strip is 5.46 um long between the outer Activ edges, and with half of Act.b 
      - capacitance, slow (fF)
    * - A, A_N
      - input
-     - 1.253, 1.253
-     - 1.229, 1.230
+     - 1.739, 1.739
+     - 1.705, 1.704
    * - B, B_N
      - input
-     - 1.185, 1.185
-     - 1.161, 1.162
+     - 1.693, 1.693
+     - 1.659, 1.658
    * - S
      - input
-     - 4.305
-     - 4.266
+     - 5.334
+     - 5.285
    * - S_N
      - input
-     - 4.510
-     - 4.471
+     - 5.554
+     - 5.499
    * - Y, Y_N
-     - output, in static mode at most 50 fF (typical) and 31.9 fF (slow)
+     - output, in static mode at most 50 fF (typical) and 20.8 fF (slow)
      -
      -
    * - PC
@@ -227,7 +227,7 @@ The strip is 5.46 um long between the outer Activ edges, and with half of Act.b 
      -
      -
 
-The MUX2 fails the four-phase bench at the slow corner even with 1 fF on each output, so it has no four-phase load limit yet (doc/fourphase.rst). A data input drives one 2 um gate and a select input two. The extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) holds 1.36 fF of wiring on S and 1.56 fF on S_N, whose poly runs around the outside of S's, and that difference is the 0.2 fF between their pin capacitances. Y and Y_N carry 1.98 and 1.99 fF of wiring. A data pin's charge depends on the other inputs. Sign-off's arcs check measured 1.08 to 2.75 fF on A and 1.01 to 1.90 fF on B at the typical corner, and the Liberty gives the value in the side state that the characteriser measures, near the low end.
+The MUX2 fails the four-phase bench at the slow corner even with 1 fF on each output, so it has no four-phase load limit yet (doc/fourphase.rst). A data input drives one 3 um gate and a select input two. In the extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) the wiring capacitors on each net add up to 1.17 fF on S and 1.39 fF on S_N, whose poly runs around the outside of S's, and to 2.04 and 2.03 fF on Y and Y_N. A data pin's charge depends on the other inputs, and the Liberty gives it in the side state that the characteriser measures (signoff/pending).
 
 The table sets the MUX2 beside the kit's static CMOS multiplexer. Our delays are those of static mode, with PC held at VDD (doc/characterisation.rst).
 
@@ -241,19 +241,19 @@ The table sets the MUX2 beside the kit's static CMOS multiplexer. Our delays are
      - 43.546 (12 sites)
      - 18.144
    * - data input capacitance (fF)
-     - A 1.253, B 1.185
+     - A 1.739, B 1.693
      - A0 2.781, A1 2.885
    * - select input capacitance (fF)
-     - S 4.305, S_N 4.510
+     - S 5.334, S_N 5.554
      - S 5.050
    * - data to output rising delay (ns)
-     - 7.402 (A to Y, 0.1 ns, 25 fF)
+     - 6.689 (A to Y, 0.1 ns, 25 fF)
      - 0.183 (A0 to X, 0.0966 ns, 23.4 fF)
    * - leakage (pW)
-     - 259
+     - 372
      - 246
 
-Our figures come from lib/pulse_rails_typ_1p20V_25C.lib and the area from ``CELL.area_um2`` of ``signoff run signoff/pulse_rails.toml``, both on the commit that added this section. The kit's come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, at the grid point nearest ours. At the centre of our tables (0.5 ns and 10 fF) Y rises 4.24 ns after A at the typical corner and 9.95 ns after it at the slow one.
+Our figures come from lib/pulse_rails_typ_1p20V_25C.lib and the area from ``CELL.area_um2`` of ``signoff run signoff/pulse_rails.toml``, both on the commit that resized the cell. The kit's come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, at the grid point nearest ours. At the centre of our tables (0.5 ns and 10 fF) Y rises 3.98 ns after A at the typical corner and 11.0 ns after it at the slow one.
 
 Cells not drawn yet
 -------------------

@@ -314,44 +314,30 @@ table limits the load on each output rail in four-phase operation to 16 fF.
 PFAL multiplexer
 ----------------
 
-pr_pfal_mux2_1 does not pass the bench. ``signoff run
-signoff/pulse_rails.toml`` on the commit that added it counts 66
-disagreements at the typical corner (worst margin -2.2 mV) and 127 at the
-slow one (-71.6 mV), all of them the MUX2's, over 65 words of its three
-pairs. Every hold sample agrees. The recover sample fails in all 65 words at
-both corners, because the rail that was high is still at 0.602 V (typical) or
-0.612 V (slow) when PC1 is back at 0 V. Where the next word does not
-discharge that rail, the residue lasts into wait and the next evaluate, which
-adds one disagreement at the typical corner and 62 at the slow one.
+pr_pfal_mux2_1 does not pass the bench at the slow corner. ``signoff run
+signoff/pulse_rails.toml`` counts no disagreement at the typical corner
+(worst margin 33.9 mV) and 5 at the slow one (-7.6 mV), over 65 words of its
+three pairs. Every hold, recover and wait sample agrees. The 5 are evaluate
+samples of words whose data flips, where PC1 has risen to 10% of VDD and the
+new high rail follows it at 0.10 V, while the old high rail still holds
+0.546 to 0.548 V. Nothing discharges that rail until the new one rises past
+the latch NMOS threshold.
 
 The PFAL latch returns its charge through the PMOS alone, since the trees are
-off once the inputs are null, and the sizing study made that PMOS weak
-(0.15/0.30 um) so that the trees can flip the latch in static mode. The
-schematic netlist (spice/pr_pfal_mux2_1.spice) gives the same residue, 0.6024
-V and 0.6118 V, so the layout adds little to it. The table gives the residue
-at the end of recover and the disagreements for other loads on each rail,
-with ``LOAD_FF`` set to each value and the extracted netlist.
+off once the inputs are null, and the 2 um trees rising in wait couple onto
+the floating rail. The MUX2 was first drawn with the static-flip study's sizes
+(trees 2.0/0.13 um, latch PMOS 0.15/0.30 um) and then disagreed in 66 samples
+at the typical corner and 127 at the slow one, with 0.602 V and 0.612 V left
+after recover. ``make pfal-sizing`` (python -m pulse_rails.study.pfal_fourphase)
+ran 128 sizes of the schematic netlist through the static flip and this
+bench (doc/reports/pfal_fourphase_sizing.md). None passes both corners,
+because a latch PMOS strong enough to return the charge keeps the trees from
+flipping the latch in static mode. The cell now has the size with the fewest
+disagreements that still flips within 10 ns at both corners: trees 3.0/0.13
+um, latch NMOS 0.15/0.50 um and latch PMOS 0.30/0.13 um.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - 1 fF
-     - 5 fF
-     - 10 fF
-   * - typical, residue (V) and disagreements
-     - 0.531, 0
-     - 0.567, 0
-     - 0.602, 66
-   * - slow, residue (V) and disagreements
-     - 0.529, 32
-     - 0.571, 111
-     - 0.612, 127
-
-The typical corner passes at 1 and 5 fF with worst margins of only 0.03 and
-1.2 mV, and ``make fourphase-load`` puts its limit at 9.42 fF
-(doc/reports/fourphase_load.md). At the slow corner the cell fails even with 1 fF. The residue of 0.529 V
-passes recover, but where the next word leaves that rail floating, it rises
-past 0.540 V during wait while the next inputs rise (0.542 to 0.561 V). The
-row fourphase_agreement therefore fails, and cell:pr_pfal_mux2_1 stays on the
-pending list, until the latch or the bench changes.
+``make fourphase-load`` (doc/reports/fourphase_load.md) puts the MUX2's
+limit at 33.92 fF at the typical corner, and at the slow corner it fails even
+with 1 fF. The row fourphase_agreement therefore fails at the slow corner and
+stands on the pending list, with review finding T1, until the latch gets a
+way to discharge its outputs in wait.

@@ -289,13 +289,14 @@ middle and the output at both ends.
     NMOS  Y [B] x [S] PC [S_N] x [A] Y [Y_N] VSS [Y] Y_N [B_N] x [S] PC [S_N] x [A_N] Y_N
     PMOS                             Y [Y_N] PC  [Y] Y_N
 
-The eight tree devices are 2.0/0.13 um, the width chosen for the static flip
-at the slow corner (see the last section). They fit the NMOS zone (0.48 to
+The eight tree devices were planned at 2.0/0.13 um, the width that the
+static flip needs at the slow corner, and are drawn at 3.0/0.13 um (see the
+last section). They fit the NMOS zone (0.48 to
 4.31 um) as single fingers, with room above them for the gate contacts. The
 two latch NMOS share the
 output contacts of the trees and one VSS contact between them. They are
 0.15 um wide with a 0.50 um channel, so the strip narrows there. The latch
-PMOS (0.15/0.30 um) sit above them in the same poly columns.
+PMOS (0.30/0.13 um) sit above them in the same poly columns.
 
 Eight columns at 0.52 um, two long-channel columns at 0.88 um, 0.30 um for
 the end contacts and 0.21 um of Activ space shared with the neighbours come
@@ -422,9 +423,9 @@ input edges and the levels read 20 ns later.
      - PMOS 0.30/0.13
      - not run yet
    * - PFAL (MUX2, two high)
-     - 2.0/0.13
-     - NMOS 0.15/0.50, PMOS 0.15/0.30
-     - 2 um, also with 10 fF on each output
+     - 3.0/0.13
+     - NMOS 0.15/0.50, PMOS 0.30/0.13
+     - 3 um, chosen with the four-phase bench (see below)
 
 Note that a long latch NMOS alone is not enough for PFAL. With latch NMOS
 0.15/0.50 or 0.15/0.60 and latch PMOS 0.15/0.13, 2 um trees flip at the slow
@@ -435,10 +436,25 @@ narrower than a contacted diffusion (0.30 um), so its Activ narrows under
 the gate. The inverter keeps 0.30 um everywhere, which flips with a large
 margin.
 
-PFAL flips are slow. With the chosen latch and 2 um trees the study's MUX2
-settles in 2.74 ns at the typical corner and 5.66 ns at the slow one, and in
-6.0 and 13.1 ns with 10 fF on each output, a large share of the 20 ns
-reference period. The study ran every variant's smallest flipping width and
+PFAL flips are slow. With latch PMOS 0.15/0.30 um and 2 um trees the study's
+MUX2 settles in 2.74 ns at the typical corner and 5.66 ns at the slow one,
+and in 6.0 and 13.1 ns with 10 fF on each output, a large share of the 20 ns
+reference period.
+
+That weak latch PMOS also returns its charge slowly in four-phase operation,
+and the drawn MUX2 with it left 0.612 V on a rail after recover at the slow
+corner, above VDD/2 (doc/fourphase.rst). ``make pfal-sizing`` (python -m
+pulse_rails.study.pfal_fourphase) runs 128 sizes of the MUX2's schematic
+through both the static flip and the four-phase bench with 10 fF on each
+output, and writes doc/reports/pfal_fourphase_sizing.md. No size passes both,
+because a PMOS strong enough to return the charge also keeps the trees from
+flipping the latch. The MUX2 takes the size with the fewest four-phase
+disagreements that flips at both corners: trees 3.0/0.13 um, latch NMOS
+0.15/0.50 um and latch PMOS 0.30/0.13 um. Its schematic settles in 3.54 ns at
+the typical corner and 8.2 ns at the slow one, agrees in four-phase
+operation at the typical corner and disagrees in 15 samples at the slow one.
+A wider latch PMOS (0.40 um) no longer flips at the slow corner with 3 um
+trees, and wider trees do not fit the NMOS zone as one finger. The study ran every variant's smallest flipping width and
 the width below it again with 5 ns input edges, and none of the 56 points
 changed its outcome, so 1 ns edges do not flip a latch that slow edges would
 not.

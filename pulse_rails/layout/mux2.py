@@ -4,10 +4,11 @@ from .. import layers
 from .draw import LayoutError
 from .row import check_zones, edges, frame, side_margin, site_count
 
-# W and L in nm, from the static-flip sizing study (doc/template.rst)
-TREE_WIDTH = 2000
+# W and L in nm: the size that flips statically at both corners with the fewest
+# four-phase disagreements (doc/reports/pfal_fourphase_sizing.md)
+TREE_WIDTH = 3000
 LATCH_NMOS = (150, 500)
-LATCH_PMOS = (150, 300)
+LATCH_PMOS = (300, 130)
 
 
 def narrow_width(r, width):
