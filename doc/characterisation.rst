@@ -64,15 +64,18 @@ runs (gear, reltol 1e-3), so that both see the same circuit.
 
 The window after the input edge is scaled from the cell's response at the
 centre point (0.5 ns, 10 fF): 1 ns plus the ramp plus four times the centre
-delay and slew, scaled up with load above 10 fF. The maximum step is the
-shortest of the input ramp, a twentieth of the run and a quarter of the
-centre output slew, so fast edges are followed closely and slow ones do not
-cost more than they need. The last term keeps the step shorter than the
-latch's own flip under a slow edge. Without it the MUX2 with a 50 ns edge and
-1 fF took 10.5 ns steps at the typical corner and ngspice stopped with
-"timestep too small" on Y, while 4.2 ns and 2 ns steps gave the same delay
-within 0.01%. A measure that finds no crossing in its window fails the
-session and so the whole run.
+delay and slew, scaled up with load above 10 fF. The maximum step follows the
+input ramp, but never drops below a thousandth of the run nor rises above a
+twentieth of it or a quarter of the centre output slew. ngspice lands on the
+ramp's corners and follows a fast edge by its own error control, so the floor
+only stops a 17 ps ramp from holding the step through hundreds of ns of
+settling. With the ramp alone as the maximum, the MUX2's table sets took 0.3
+to 0.6 s a run, and the floor made them four to five times faster while every
+table entry of both cells moved by 0.24% at most. The quarter of the centre
+slew keeps the step shorter than the latch's own flip under a slow edge.
+Without it the MUX2 with a 50 ns edge and 1 fF took 10.5 ns steps at the
+typical corner and ngspice stopped with "timestep too small" on Y. A measure
+that finds no crossing in its window fails the session and so the whole run.
 
 The 50 ns point was added with the MUX2, whose outputs at the slow corner take
 6.1 ns from a 10 ps edge into 1 fF, already past the old top of 5 ns, and 43
@@ -161,72 +164,67 @@ second ngspice run set up apart from the characteriser.
 Time and budget
 ---------------
 
-In the run above each table set took 1.5 s at the typical corner and 2.0 s
-at the slow one, about 40 ms for each of its 50 transients, and the whole
-characterisation took 2.5 s of wall time on 8 workers. With the 50 ns row and
-the flip term of the step, the ``make lib`` run of the commit that added the
-MUX2 took 5.1 and 4.1 s for the inverter's 60 transients (build/lib/times.json,
-3 workers), and 102 s of wall time for both cells. ``make lib`` prints its
-time as a CI stage.
+``make lib`` prints its time as a CI stage. On the commit that resized the
+MUX2 it took 18 s on this machine's 8 workers. A table set of 60 transients
+took 5.0 s for the inverter and 9.3 s on average for the MUX2 at the typical
+corner, and 4.2 and 7.3 s at the slow one (build/lib/times.json).
 
 The budget of the plan is 15 minutes on 2 cores for every planned cell at
 both corners. pulse_rails/characterise/budget.py counts the runs of each
-planned cell from its input pairs, side states and legal states, and
-projects their time from a calibration on this machine. ``python -m
-pulse_rails.characterise.budget --calibrate`` timed a table set of the
-extracted inverter (6 devices) and of six copies of it sharing its pins (36
-devices) at the slow corner, and wrote pulse_rails/characterise/calibration.csv.
-A straight line through the two gives the time per run of each cell.
+planned cell from its input pairs, side states and legal states. ``python -m
+pulse_rails.characterise.budget --calibrate`` takes the time per table run
+of every characterised cell from the last ``make lib`` (the slower corner of
+each) and writes pulse_rails/characterise/calibration.csv. A cell that is not
+drawn yet is projected from the slowest time per transistor of its family,
+times its own transistor count, so PFAL cells scale from the MUX2 and
+2N-2N2P cells from the inverter. The calibration ran with 8 workers sharing
+the machine, which makes each run slower than on an idle core.
 
 .. list-table:: Planned cells, runs a corner and projected time per run
    :header-rows: 1
 
    * - cell
-     - devices
+     - transistors
      - runs
      - ms a run
-   * - pr_2n2n2p_inv_1, pr_2n2n2p_buf_1
+   * - pr_2n2n2p_inv_1 (drawn), pr_2n2n2p_buf_1
      - 6
      - 66
-     - 42
+     - 98
    * - pr_ecrl_inv_1
      - 4
      - 66
-     - 42
+     - 65
    * - pr_pfal_nand2_1, pr_pfal_nor2_1
      - 8
      - 132
-     - 51
+     - 85
    * - pr_pfal_xor2_1
      - 12
      - 256
-     - 69
-   * - pr_pfal_mux2_1
+     - 128
+   * - pr_pfal_mux2_1 (drawn)
      - 12
      - 386
-     - 69
+     - 128
    * - pr_2n2n2p_fa_1
      - 36
      - 758
-     - 178
+     - 589
    * - pr_tie_1
      - 4
      - 1
-     - 42
+     - 65
    * - pr_cmos2dr_1
      - 8
      - 66
-     - 51
+     - 131
    * - pr_dr2cmos_1
      - 10
      - 126
-     - 60
+     - 164
 
-All of them together project to 3.8 minutes on 2 cores, and
-tests/test_characterise.py fails when the projection passes 15 minutes. Note
-that the calibration times runs of the inverter's length. PFAL cells flip in
-several nanoseconds at the slow corner (doc/template.rst), so their windows
-are longer and their runs slower. In the same run the MUX2's six table sets
-took 15.1 to 17.7 s each at the typical corner (16.3 s on average) and 29.3
-to 32.5 s at the slow one (31.1 s), that is 0.27 and 0.52 s a run against the
-69 ms projected. The calibration will be repeated with the MUX2.
+All of them together project to 10.2 minutes on 2 cores, most of it the full
+adder, and tests/test_characterise.py fails when the projection passes 15
+minutes. The adder's figure scales the inverter's time by six for its 36
+transistors and will be replaced by its own once it is drawn.

@@ -269,12 +269,16 @@ layout parasitics, so the extracted cells will be somewhat worse.
        climbs from 0.517 to 0.577 V in wait while the new inputs switch on
        the 2 um tree gates. Hold is right in every run.
      - high
-     - Not fixed yet. The fix must keep the static flip, so narrower trees
-       alone will not do. A discharge of the outputs in wait (an NMOS to
-       VSS gated by the clock two phases on) or another latch sizing is to
-       be studied on the drawn cell.
-     - The four-phase bench on the extracted pr_pfal_mux2_1. Until it
-       passes, its failure stands in signoff/pending with this reason.
+     - Partly fixed. ``make pfal-sizing`` ran 128 sizes through both the
+       static flip and the bench, and none passes both, because a PMOS that
+       returns the charge also keeps the trees from flipping the latch. The
+       MUX2 now has the best of them (trees 3.0/0.13, latch PMOS 0.30/0.13),
+       which passes at typical and disagrees in 5 evaluate samples at slow
+       (-7.6 mV). A way to discharge the outputs in wait (an NMOS to VSS
+       gated by the clock two phases on, for example) needs a second clock
+       pin and is not built.
+     - The four-phase bench on the extracted pr_pfal_mux2_1, whose failure
+       stands in signoff/pending with this reason.
    * - T2
      - The 2N-2N2P full adder (trees 0.30/0.13, latch 0.15/0.13) at slow
        with 10 fF a rail leaves 0.5458 V after recover against 0.540 V, so
@@ -323,9 +327,13 @@ layout parasitics, so the extracted cells will be somewhat worse.
        response (88 to 456 ns) while the step stays tied to the input ramp.
        All PFAL cells at that rate make at least 4.3 minutes, still under 15.
      - medium
-     - Not fixed yet. The calibration will be repeated on the drawn MUX2's
-       own sessions.
-     - tests/test_characterise.py against the new calibration.
+     - The budget now takes each drawn cell's own time per run from the
+       characteriser's sessions, and projects a cell not yet drawn from the
+       slowest time per transistor of its family. The maximum step got a
+       floor of a thousandth of the run, which made the MUX2's sessions four
+       to five times faster and moved no table entry by more than 0.24%. The
+       projection is 10.2 minutes (doc/characterisation.rst).
+     - tests/test_characterise.py against pulse_rails/characterise/calibration.csv.
    * - T7
      - doc/template.rst gave the MUX2's latch PMOS as 0.15/0.13 um, and the
        tap-pitch check still used the old NMOS zone top (19.17 um).

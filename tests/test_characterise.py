@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import shutil
@@ -99,6 +100,16 @@ def test_maximum_step_follows_the_input_ramp():
     fast, slow = Point(0.01, 1.0, 2.0), Point(5.0, 1.0, 2.0)
     assert fast.max_step_ns == pytest.approx(0.01 / 0.6)
     assert slow.max_step_ns == pytest.approx(slow.stop_ns / 20)
+
+
+def test_maximum_step_just_past_a_thousandth_of_the_run():
+    # a 10 ps edge ramps for 16.7 ps; a run of 16.7 ns or more takes steps of a thousandth
+    ramp = 0.01 / 0.6
+    short = Point(0.01, 1.0, 1000 * ramp - 0.1 - ramp - 0.01)
+    long = Point(0.01, 1.0, 1000 * ramp - 0.1 - ramp + 0.01)
+    assert short.max_step_ns == pytest.approx(ramp)
+    assert long.max_step_ns == pytest.approx(long.stop_ns / 1000)
+    assert long.max_step_ns > ramp
 
 
 def test_maximum_step_follows_the_latch_flip_under_a_slow_edge():
@@ -287,7 +298,8 @@ def test_one_delay_and_energy_against_a_second_run(tmp_path):
 
 # budget
 
-CALIBRATION = [Calibration(6, 0.04, 0.2), Calibration(36, 0.16, 0.2)]
+CALIBRATION = [Calibration("inv", "2n2n2p", 6, 0.06), Calibration("mux", "pfal", 12, 0.12),
+               Calibration("other", "pfal", 8, 0.12)]
 
 
 def test_inverter_runs_by_hand():
@@ -295,16 +307,26 @@ def test_inverter_runs_by_hand():
     assert budget.PLANNED[0].runs == 2 + 60 + 2 + 2
 
 
-def test_seconds_per_run_on_the_line():
-    assert budget.seconds_per_run(21, CALIBRATION) == pytest.approx(0.10)
-    assert budget.seconds_per_run(2, CALIBRATION) == pytest.approx(0.04)
-    assert budget.seconds_per_run(21, CALIBRATION[::-1]) == pytest.approx(0.10)
+def test_drawn_cell_takes_its_own_time():
+    assert budget.seconds_per_run(Planned("mux", "pfal", 12, 3, 6, 6, 8), CALIBRATION) == 0.12
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["slower-first", "slower-last"])
+def test_planned_cell_scales_from_its_family_slowest_per_device(order):
+    # 0.12 s on 8 devices is 15 ms a device, slower than 0.12 s on 12
+    cell = Planned("nand", "pfal", 10, 2, 2, 2, 4)
+    assert budget.seconds_per_run(cell, CALIBRATION[::order]) == pytest.approx(0.15)
+
+
+def test_family_with_no_drawn_cell_fails():
+    with pytest.raises(BudgetError, match="family ecrl"):
+        budget.seconds_per_run(Planned("ecrl", "ecrl", 4, 1, 1, 1, 2), CALIBRATION)
 
 
 def test_projection_by_hand():
-    cell = Planned("case", 6, 1, 1, 1, 2)
-    # 66 runs at 40 ms and 3 sessions of 0.2 s, at 2 corners, over 2 cores
-    assert budget.projection([cell], CALIBRATION) == pytest.approx(66 * 0.04 + 3 * 0.2)
+    cell = Planned("inv", "2n2n2p", 6, 1, 1, 1, 2)
+    # 66 runs at 60 ms and 3 sessions of 0.2 s, at 2 corners, over 2 cores
+    assert budget.projection([cell], CALIBRATION) == pytest.approx(66 * 0.06 + 3 * 0.2)
 
 
 def test_budget_just_past_its_limit():
@@ -320,14 +342,17 @@ def test_planned_cells_fit_the_budget():
 
 
 def test_planned_cells_cover_the_library():
-    planned = {cell.name for cell in budget.PLANNED}
-    assert {cell.name for cell in run.CELLS if cell.has_logic} <= planned
+    planned = {cell.name: cell for cell in budget.PLANNED}
+    for cell in run.CELLS:
+        if cell.has_logic:
+            assert planned[cell.name].family == cell.family
 
 
-@pytest.mark.parametrize("text", ["", "devices,seconds_per_run,start_seconds\n6,0.04,0.2\n",
-                                  "devices,seconds_per_run,start_seconds\n6,fast,0.2\n36,0.1,0.2\n",
-                                  "devices,seconds_per_run,start_seconds\n6,0.04,0.2\n36,-0.1,0.2\n"],
-                         ids=["empty", "one-point", "garbled", "negative"])
+@pytest.mark.parametrize("text", ["", "cell,family,devices,seconds_per_run\n",
+                                  "cell,family,devices,seconds_per_run\ninv,2n2n2p,6,fast\n",
+                                  "cell,family,devices,seconds_per_run\ninv,2n2n2p,6,-0.1\n",
+                                  "cell,family,seconds_per_run\ninv,2n2n2p,0.1\n"],
+                         ids=["empty", "no-row", "garbled", "negative", "no-devices"])
 def test_bad_calibration_fails(tmp_path, text):
     path = tmp_path / "calibration.csv"
     path.write_text(text)
@@ -338,6 +363,27 @@ def test_bad_calibration_fails(tmp_path, text):
 def test_missing_calibration_fails(tmp_path):
     with pytest.raises(BudgetError, match="missing"):
         budget.read_calibration(tmp_path / "none.csv")
+
+
+def test_calibration_from_table_sessions(tmp_path):
+    times = tmp_path / "times.json"
+    times.write_text(json.dumps({"workers": 2, "sessions": [
+        {"corner": "typ", "cell": INVERTER.name, "kind": "timing", "runs": 60, "seconds": 3.0},
+        {"corner": "slow", "cell": INVERTER.name, "kind": "timing", "runs": 60, "seconds": 4.8},
+        {"corner": "slow", "cell": INVERTER.name, "kind": "pins", "runs": 4, "seconds": 9.0}]}))
+    rows, workers = budget.calibrate(times)
+    assert workers == 2
+    assert rows == [Calibration(INVERTER.name, "2n2n2p", 6, pytest.approx(0.08))]
+
+
+@pytest.mark.parametrize("text", ["{", "{}", '{"sessions": [{"kind": "pins"}]}',
+                                  '{"sessions": [{"kind": "timing", "cell": "x"}]}'],
+                         ids=["garbled", "no-sessions", "no-table", "short-entry"])
+def test_calibration_from_bad_times_fails(tmp_path, text):
+    times = tmp_path / "times.json"
+    times.write_text(text)
+    with pytest.raises(BudgetError):
+        budget.calibrate(times)
 
 
 # runs that cannot start

@@ -2,24 +2,22 @@
 
 import argparse
 import csv
+import json
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from pulse_rails import spice
-from pulse_rails.cells import BY_NAME, Cell
+from pulse_rails.cells import BY_NAME
 from pulse_rails.spice import EXTRACTED, ROOT
 
 from . import simulate
-from .arcs import Edge
-from .simulate import Point
 
 CALIBRATION = Path(__file__).resolve().parent / "calibration.csv"
+TIMES = ROOT / "build" / "lib" / "times.json"
 BUDGET_SECONDS = 15 * 60
 CORES = 2
 TABLE_RUNS = 2 * len(simulate.SLEWS_NS) * len(simulate.LOADS_FF)
-COPIES = 6  # of the inverter, for the second calibration point
+START_SECONDS = 0.2  # ngspice start-up with the kit's models, the most a session adds
 
 
 class BudgetError(Exception):
@@ -31,6 +29,7 @@ class Planned:
     """A cell of the plan, by what its characterisation runs: pairs, side states and devices."""
 
     name: str
+    family: str
     devices: int
     pairs: int
     prescans: int  # centre-point sessions over every pair and side state
@@ -41,31 +40,38 @@ class Planned:
     def runs(self):
         return 2 * self.prescans + TABLE_RUNS * self.tables + self.states + 2 * self.pairs
 
+    @property
+    def sessions(self):
+        return self.prescans + self.tables + 1
+
 
 # Devices are counted from each cell's circuit in the plan: latch plus trees, and the
 # static inverter or output stage where a cell has one. Every side state that lets a
 # pair move an output gets its own table session, since each table point takes the
-# slowest of them.
+# slowest of them. The input and output cells run like the 2N-2N2P gates they hold.
 PLANNED = (
-    Planned("pr_2n2n2p_inv_1", 6, 1, 1, 1, 2),
-    Planned("pr_2n2n2p_buf_1", 6, 1, 1, 1, 2),
-    Planned("pr_ecrl_inv_1", 4, 1, 1, 1, 2),
-    Planned("pr_pfal_nand2_1", 8, 2, 2, 2, 4),
-    Planned("pr_pfal_nor2_1", 8, 2, 2, 2, 4),
-    Planned("pr_pfal_xor2_1", 12, 2, 4, 4, 4),
-    Planned("pr_pfal_mux2_1", 12, 3, 6, 6, 8),
-    Planned("pr_2n2n2p_fa_1", 36, 3, 12, 12, 8),
-    Planned("pr_tie_1", 4, 0, 0, 0, 1),
-    Planned("pr_cmos2dr_1", 8, 1, 1, 1, 2),
-    Planned("pr_dr2cmos_1", 10, 1, 1, 2, 2),
+    Planned("pr_2n2n2p_inv_1", "2n2n2p", 6, 1, 1, 1, 2),
+    Planned("pr_2n2n2p_buf_1", "2n2n2p", 6, 1, 1, 1, 2),
+    Planned("pr_ecrl_inv_1", "2n2n2p", 4, 1, 1, 1, 2),
+    Planned("pr_pfal_nand2_1", "pfal", 8, 2, 2, 2, 4),
+    Planned("pr_pfal_nor2_1", "pfal", 8, 2, 2, 2, 4),
+    Planned("pr_pfal_xor2_1", "pfal", 12, 2, 4, 4, 4),
+    Planned("pr_pfal_mux2_1", "pfal", 12, 3, 6, 6, 8),
+    Planned("pr_2n2n2p_fa_1", "2n2n2p", 36, 3, 12, 12, 8),
+    Planned("pr_tie_1", "2n2n2p", 4, 0, 0, 0, 1),
+    Planned("pr_cmos2dr_1", "2n2n2p", 8, 1, 1, 1, 2),
+    Planned("pr_dr2cmos_1", "2n2n2p", 10, 1, 1, 2, 2),
 )
 
 
 @dataclass(frozen=True)
 class Calibration:
+    """Measured seconds per table run of one drawn cell, at its slower corner."""
+
+    cell: str
+    family: str
     devices: int
     seconds_per_run: float
-    start_seconds: float
 
 
 def read_calibration(path=CALIBRATION):
@@ -76,34 +82,34 @@ def read_calibration(path=CALIBRATION):
     points = []
     for row in csv.DictReader(rows):
         try:
-            points.append(Calibration(int(row["devices"]), float(row["seconds_per_run"]),
-                                      float(row["start_seconds"])))
+            points.append(Calibration(row["cell"], row["family"], int(row["devices"]), float(row["seconds_per_run"])))
         except (KeyError, TypeError, ValueError):
             raise BudgetError(f"{path}: unreadable row {row}") from None
-    if len({point.devices for point in points}) < 2:
-        raise BudgetError(f"{path} needs two calibration points with different device counts")
-    if any(point.seconds_per_run <= 0 or point.start_seconds < 0 for point in points):
-        raise BudgetError(f"{path} holds a time that is not positive")
+    if not points:
+        raise BudgetError(f"{path} holds no calibration")
+    if any(point.seconds_per_run <= 0 or point.devices <= 0 for point in points):
+        raise BudgetError(f"{path} holds a time or device count that is not positive")
     return points
 
 
-def seconds_per_run(devices, calibration):
-    """Straight line through the calibration points, never below the cheapest."""
-    ordered = sorted(calibration, key=lambda point: point.devices)
-    low, high = ordered[0], ordered[-1]
-    slope = (high.seconds_per_run - low.seconds_per_run) / (high.devices - low.devices)
-    return max(low.seconds_per_run, low.seconds_per_run + slope * (devices - low.devices))
+def seconds_per_run(cell, calibration):
+    """A drawn cell's own time; otherwise its family's slowest time per device, times its devices."""
+    for point in calibration:
+        if point.cell == cell.name:
+            return point.seconds_per_run
+    family = [point for point in calibration if point.family == cell.family]
+    if not family:
+        raise BudgetError(f"no drawn cell of family {cell.family} to project {cell.name} from")
+    return max(point.seconds_per_run / point.devices for point in family) * cell.devices
 
 
 def projection(planned, calibration, corners=2, cores=CORES):
     """Wall seconds for every planned cell at every corner, shared evenly over the cores."""
     if cores < 1 or corners < 1:
         raise BudgetError("cores and corners must be at least 1")
-    start = max(point.start_seconds for point in calibration)
     total = 0.0
     for cell in planned:
-        sessions = cell.prescans + cell.tables + 1
-        total += corners * (cell.runs * seconds_per_run(cell.devices, calibration) + sessions * start)
+        total += corners * (cell.runs * seconds_per_run(cell, calibration) + cell.sessions * START_SECONDS)
     return total / cores
 
 
@@ -115,78 +121,72 @@ def within_budget(seconds, budget=BUDGET_SECONDS):
 
 # calibration
 
-def copies_netlist(cell, netlist, copies, folder):
-    """A cell made of several copies of the inverter sharing its pins, so the circuit grows."""
-    ports = " ".join(cell.ports)
-    lines = [f".include {Path(netlist).resolve()}", f".subckt {cell.name}_x{copies} {ports}"]
-    lines += [f"X{index} {ports} {cell.name}" for index in range(copies)]
-    lines += [".ends"]
-    path = Path(folder) / f"{cell.name}_x{copies}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return Cell(f"{cell.name}_x{copies}", cell.family, cell.inputs, cell.outputs), path
+def devices(netlist):
+    """Transistors of an extracted netlist."""
+    count = sum(1 for line in Path(netlist).read_text().splitlines()
+                if line.startswith("X") and ("sg13_lv_nmos" in line or "sg13_lv_pmos" in line))
+    if not count:
+        raise BudgetError(f"{netlist} holds no transistor")
+    return count
 
 
-def calibrate(folder, corner):
-    """Seconds per run of a full table session, and the start-up of an empty one."""
-    inverter = BY_NAME["pr_2n2n2p_inv_1"]
-    netlist = EXTRACTED / f"{inverter.name}.spice"
-    if not netlist.is_file():
-        raise BudgetError(f"{netlist} is missing; signoff extract signoff/pulse_rails.toml writes it")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Windows come from the inverter's own centre response at this corner.
-    centre = simulate.timing_deck(inverter, corner, netlist, "A", (),
-                                  (Point(*simulate.CENTRE, simulate.PRESCAN_WINDOW_NS),))
-    figures = simulate.run_deck(folder / "centre", *centre).figures
-    delay = max(value for values in figures.values() for key, value in values.items() if key.startswith("d_"))
-    slew = max(value for values in figures.values() for key, value in values.items() if key.startswith("s_"))
-    points = tuple(Point(slew_ns, load_ff, simulate.window_ns(slew_ns, load_ff, delay * 1e9, slew * 1e9),
-                         simulate.flip_ns(slew * 1e9))
-                   for slew_ns in simulate.SLEWS_NS for load_ff in simulate.LOADS_FF)
-
+def calibrate(times=TIMES):
+    """One row for every characterised cell, from the table sessions of a characterisation run."""
+    times = Path(times)
+    if not times.is_file():
+        raise BudgetError(f"{times} is missing; make lib writes it")
+    try:
+        sessions = json.loads(times.read_text())["sessions"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BudgetError(f"{times} cannot be read ({error})") from None
+    rates = {}
+    for entry in sessions:
+        if entry.get("kind") != "timing":
+            continue
+        try:
+            key = (entry["cell"], entry["corner"])
+            runs, seconds = int(entry["runs"]), float(entry["seconds"])
+        except (KeyError, TypeError, ValueError):
+            raise BudgetError(f"{times}: unreadable session {entry}") from None
+        total = rates.setdefault(key, [0, 0.0])
+        total[0] += runs
+        total[1] += seconds
+    if not rates:
+        raise BudgetError(f"{times} holds no table session")
     rows = []
-    for cell, path in ((inverter, netlist), copies_netlist(inverter, netlist, COPIES, folder)):
-        devices = 6 * (COPIES if cell is not inverter else 1)
-        text, expected = simulate.timing_deck(cell, corner, path, "A", (), points)
-        full = simulate.run_deck(folder / f"{cell.name}_table", text, expected)
-        empty_deck = text.split(".control")[0] + ".control\nquit\n.endc\n.end\n"
-        started = time.monotonic()
-        (folder / f"{cell.name}_empty").mkdir(exist_ok=True)
-        (folder / f"{cell.name}_empty" / "empty.sp").write_text(empty_deck)
-        spice.run(folder / f"{cell.name}_empty", "empty.sp")
-        start = time.monotonic() - started
-        rows.append(Calibration(devices, (full.seconds - start) / full.runs, start))
-    return rows
+    for name in sorted({cell for cell, _ in rates}):
+        slowest = max(seconds / runs for (cell, _), (runs, seconds) in rates.items() if cell == name)
+        cell = BY_NAME[name]
+        rows.append(Calibration(name, cell.family, devices(EXTRACTED / f"{name}.spice"), slowest))
+    return rows, json.loads(times.read_text()).get("workers")
 
 
-def write_calibration(rows, corner, path=CALIBRATION):
+def write_calibration(rows, workers, path=CALIBRATION):
     lines = [
-        "# Generated by python -m pulse_rails.characterise.budget --calibrate; do not edit.",
-        f"# One table session of the extracted inverter and of {COPIES} copies of it, at {corner.name}.",
-        "devices,seconds_per_run,start_seconds",
+        "# Generated by python -m pulse_rails.characterise.budget --calibrate from build/lib/times.json; do not edit.",
+        f"# Seconds per table run of each characterised cell at its slower corner, with {workers} workers.",
+        "cell,family,devices,seconds_per_run",
     ]
-    lines += [f"{row.devices},{row.seconds_per_run:.4f},{row.start_seconds:.3f}" for row in rows]
+    lines += [f"{row.cell},{row.family},{row.devices},{row.seconds_per_run:.4f}" for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--calibrate", action="store_true", help="time table sessions on this machine first")
-    parser.add_argument("--build", type=Path, default=ROOT / "build" / "budget")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="take the time per run from the last make lib (build/lib/times.json) first")
     arguments = parser.parse_args(argv)
     try:
         if arguments.calibrate:
-            slow = spice.locked_corners()[-1]
-            write_calibration(calibrate(arguments.build, slow), slow)
+            write_calibration(*calibrate())
         calibration = read_calibration()
         seconds = projection(PLANNED, calibration)
-    except (BudgetError, simulate.SimulationError, spice.SpiceError) as error:
+        for cell in PLANNED:
+            print(f"{cell.name:18s} {cell.runs:4d} runs a corner, "
+                  f"{seconds_per_run(cell, calibration) * 1e3:.0f} ms a run")
+    except BudgetError as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
-    for cell in PLANNED:
-        print(f"{cell.name:18s} {cell.runs:4d} runs a corner, "
-              f"{seconds_per_run(cell.devices, calibration) * 1e3:.0f} ms a run")
     verdict = "within" if within_budget(seconds) else "OVER"
     print(f"budget: every planned cell at 2 corners projects to {seconds / 60:.1f} min on {CORES} cores, "
           f"{verdict} the {BUDGET_SECONDS // 60} min budget")

@@ -56,12 +56,15 @@ class Point:
 
     @property
     def max_step_ns(self):
-        """The shortest of the input ramp, a twentieth of the run and flip_ns.
+        """The input ramp, but no less than a thousandth of the run, nor more than
+        a twentieth of it or flip_ns.
 
-        Fast edges get fine steps from their ramp. Under a slow edge a latch still flips
-        at its own speed, and a step much longer than that flip can fail to converge.
+        A fast edge's ramp would otherwise hold the step through hundreds of ns of
+        settling; ngspice still lands on the ramp's corners and follows the edge by its
+        own error control. Under a slow edge a latch still flips at its own speed, and a
+        step much longer than that flip can fail to converge.
         """
-        return min(self.ramp_ns, self.stop_ns / 20, self.flip_ns)
+        return min(max(self.ramp_ns, self.stop_ns / 1000), self.stop_ns / 20, self.flip_ns)
 
 
 @dataclass
