@@ -61,23 +61,26 @@ def test_wider_jog_widens_the_latch(r, tmp_path):
     assert after[1] - after[0] == before[1] - before[0] + 2 * 50
 
 
-def test_cross_coupling_just_past_its_room(tmp_path):
-    # The lower pad sits 0.53 um above the least that the latch gates' wide poly allows,
-    # and Gat.c raises that poly one for one.
-    library.layout(changed_table(tmp_path, **{"Gat.c": 0.71}), MUX2)
+def test_cross_coupling_just_past_its_room(r, monkeypatch):
+    # The gate pads sit just above the trees, and the cross-coupling pads below them. With
+    # 1.465 um trees the lower pad would come down to 1.135 um, 5 nm under the 1.14 um that
+    # the latch NMOS poly needs.
+    monkeypatch.setattr(mux2, "TREE_WIDTH", 1470)
+    library.layout(r, MUX2)
+    monkeypatch.setattr(mux2, "TREE_WIDTH", 1465)
     with pytest.raises(LayoutError, match="cross-coupling"):
-        library.layout(changed_table(tmp_path, **{"Gat.c": 0.715}), MUX2)
+        library.layout(r, MUX2)
 
 
 def test_select_pin_just_past_the_vdd_rail():
-    # The S_N pin's pad ends at 6.45 um, and M1.b under a 1.86 um rail leaves exactly that.
+    # The S_N pin's pad ends at 6.51 um, and M1.b under a 1.74 um rail leaves exactly that.
     def with_rail(width):
         row = template()
         row["rail_width"] = width
         return Rules(template_table=row)
-    library.layout(with_rail(1.86), MUX2)
+    library.layout(with_rail(1.74), MUX2)
     with pytest.raises(LayoutError, match="VDD rail"):
-        library.layout(with_rail(1.87), MUX2)
+        library.layout(with_rail(1.75), MUX2)
 
 
 def test_planted_swap_trades_the_s_and_b_pins(r, tmp_path):
