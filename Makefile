@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 
-.PHONY: all gds extract lib views update-views rules sizing pfal-sizing fourphase-load test pytest signoff pending clean
+.PHONY: all gds extract lib views pictures update-views rules sizing pfal-sizing fourphase-load test pytest signoff pending clean
 
 all: gds lib views
 
@@ -24,6 +24,10 @@ lib: extract
 views: gds lib
 	$(PYTHON) -m pulse_rails.views.lef --gds build/gds --out build/lef/pulse_rails.lef
 	$(PYTHON) -m pulse_rails.views.verilog --lib build/lib --out build/verilog/pulse_rails.v
+
+# plan views of the logic cells for the documents, drawn by KLayout into doc/pictures
+pictures: gds
+	$(PYTHON) -m pulse_rails.views.pictures
 
 update-views: views
 	cp build/lef/pulse_rails.lef lef/pulse_rails.lef

@@ -47,6 +47,10 @@ The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails
 2N-2N2P inverter
 ----------------
 
+.. image:: pictures/pr_2n2n2p_inv_1.png
+
+The plan views in doc/pictures come from ``make pictures`` (pulse_rails/views/pictures.py), which has KLayout draw each cell's GDS: Activ green, poly red, Metal1 blue, Metal3 orange, NWell grey and pSD brown.
+
 The inverter is the circuit of the thesis on adiabatic logic for low-power integrated circuits (section 2.2.4). Two PMOS with their sources on PC and two NMOS to VSS form a cross-coupled latch, and one tree device on each output pulls it to VSS.
 
 .. list-table::
@@ -126,6 +130,8 @@ The Verilog model evaluates whenever both rails of every input pair differ, what
 
 PFAL multiplexer
 ----------------
+
+.. image:: pictures/pr_pfal_mux2_1.png
 
 pr_pfal_mux2_1 is the PFAL gate of the thesis (section 2.2.5). Its latch is two cross-coupled inverters with the PMOS sources on PC and the NMOS sources on VSS. The two NMOS trees pull the outputs up from PC, Y through S and then B or through S_N and then A, and Y_N through S and then B_N or through S_N and then A_N. The sizes are the ones of doc/template.rst, chosen by the static flip and the four-phase bench together, and spice/pr_pfal_mux2_1.spice holds the circuit.
 

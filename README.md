@@ -17,7 +17,7 @@ make test   # pytest, then signoff run on what make built
 
 `make` runs `signoff extract` for the netlists in build/extracted and our own characteriser for the Liberty files in build/lib (doc/characterisation.rst), then writes the LEF and the Verilog, whose delays come from the typical Liberty.
 
-Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
+Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make pictures` draws the cells' plan views into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
 
 ## Sign-off
 
