@@ -29,6 +29,7 @@ CELLS = [
     Cell("pr_fill_4", "fill", sites=4),
     Cell("pr_2n2n2p_inv_1", "2n2n2p", ("A",), {"Y": "!A"}),
     Cell("pr_pfal_mux2_1", "pfal", ("A", "B", "S"), {"Y": "S ? B : A"}),
+    Cell("pr_2n2n2p_fa_1", "2n2n2p", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"}),
 ]
 
 BY_NAME = {cell.name: cell for cell in CELLS}

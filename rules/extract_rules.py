@@ -25,7 +25,7 @@ RULES_USED = [
     "Act.a", "Act.b",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
-    "M1.a", "M1.b", "M1.c", "M1.c1",
+    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.c", "M2.c1", "M2.d",
     "V2.a", "V2.b", "V2.c", "V2.c1",

@@ -2,6 +2,7 @@
 
 from .. import layers
 from .draw import LayoutError
+from .kit import Kit
 from .row import check_zones, edges, frame, side_margin, site_count
 
 # W and L in nm: the size that flips statically at both corners with the fewest
@@ -36,9 +37,6 @@ def contact_column(r, low, high):
 
 
 def pfal_mux2(r, name):
-    # Kit lives in library, which imports this module to register the generator.
-    from .library import Kit
-
     kit = Kit(r)
     row, edge, grid = r.row, edges(r), r.grid
     half_contact, endcap = kit.contact // 2, kit.endcap
