@@ -273,3 +273,32 @@ def test_tie_bench_widths_match_the_cells(r):
     assert set(widths) == set(cells)
     for key, cell in cells.items():
         assert round(widths[key] * 1000) == library.layout(r, cell).width, cell
+
+
+# the full adder
+
+ADDER = "pr_2n2n2p_fa_1"
+
+
+def test_adder_pins_hold_a_via1_on_a_pin_column(r):
+    canvas = library.layout(r, ADDER)
+    columns = range(r.row["pin_x_offset"], canvas.width, r.row["pin_x_pitch"])
+    side, end = r["V1.a"] // 2 + r["V1.c"], r["V1.a"] // 2 + r["V1.c1"]
+    for port in ("A", "A_N", "B", "B_N", "CI", "CI_N", "S", "S_N", "CO", "CO_N"):
+        marks = [(x, y) for layer, text, x, y in canvas.labels if layer == layers.METAL1_LABEL and text == port]
+        pins = [box for box in boxes(canvas, layers.METAL1_PIN)
+                if any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for x, y in marks)]
+        held = [box for box in pins for column in columns
+                for across, along in ((side, end), (end, side))
+                if box[0] <= column - across and column + across <= box[2] and box[3] - box[1] >= 2 * along]
+        assert held, port
+
+
+def test_adder_uses_metal2_only_in_the_pc_stacks(r):
+    canvas = library.layout(r, ADDER)
+    stacks = boxes(canvas, layers.VIA2)
+    assert len(stacks) == 2
+    centres = {((x0 + x1) // 2, (y0 + y1) // 2) for x0, y0, x1, y1 in stacks}
+    assert {((x0 + x1) // 2, (y0 + y1) // 2) for x0, y0, x1, y1 in boxes(canvas, layers.VIA1)} == centres
+    for x0, y0, x1, y1 in boxes(canvas, layers.METAL2):
+        assert any(x0 < x < x1 and y0 < y < y1 for x, y in centres)
