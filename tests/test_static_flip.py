@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from pulse_rails import spice
 from pulse_rails.benches import static_flip
 from pulse_rails.benches.static_flip import (
     BenchError, StepResult, flipping_steps, level_error_pct, parse_measures, sequence, worst_level,
@@ -14,6 +15,7 @@ from pulse_rails.rules import ROOT
 from pulse_rails.study import sizing
 
 INVERTER = BY_NAME["pr_2n2n2p_inv_1"]
+ADDER_CELL = BY_NAME["pr_2n2n2p_fa_1"]
 MUX2 = Cell("mux2_case", "pfal", ("A", "B", "S"), {"Y": "S ? B : A"})
 ADDER = Cell("adder_case", "2n2n2p", ("A", "B", "CI"),
              {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"})
@@ -60,6 +62,48 @@ def test_sequence_covers_every_flip_both_ways(cell, count):
 def test_cell_that_cannot_flip_fails():
     with pytest.raises(BenchError, match="no input step"):
         sequence(Cell("tie_case", "tie", ("A",), {"Y": "1'b1"}))
+
+
+# deck
+
+def adder_deck():
+    states = sequence(ADDER)
+    ports = ADDER.ports
+    return static_flip.deck(ADDER, ports, states, STAND_IN, [STAND_IN])
+
+
+def test_adder_probes_share_one_watch_for_each_rail_and_direction():
+    text, probes = adder_deck()
+    assert "par(" not in text
+    sources = [line for line in text.splitlines() if line.startswith("B")]
+    assert len(sources) == 8
+    lasts = [probe for probe in probes if probe.kind == "last"]
+    assert len(lasts) > 99
+    for probe in lasts:
+        assert re.search(rf"^\.meas tran {probe.name} max v\(wait_{probe.rail.lower()}_(rise|fall)\) ", text, re.M)
+
+
+@pytest.mark.parametrize("stop_ns, grows", [(89.0, False), (91.0, True)])
+def test_largest_step_grows_just_past_the_resolution_of_time(stop_ns, grows):
+    # 2 ps is 1e11 times the resolution of a double at 90.07 ns
+    assert (static_flip.largest_step_ps(stop_ns) > static_flip.TRAN_STEP_PS) == grows
+    assert static_flip.largest_step_ps(stop_ns) >= static_flip.TRAN_STEP_PS
+
+
+def test_inverter_keeps_the_print_step_as_largest_step():
+    text, _ = static_flip.deck(INVERTER, INVERTER.ports, sequence(INVERTER), STAND_IN, [STAND_IN])
+    assert re.search(r"^\.tran 2p [\d.]+n 0 2p$", text, re.M)
+
+
+def test_adder_schematic_flips_at_the_typical_corner(tmp_path):
+    # The 945 ns run stopped at 735 ns with a largest step of 2 ps.
+    typical = next(corner for corner in sizing.CORNERS if corner.process == "tt")
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header(spice.corner(typical.name)))
+    steps = static_flip.run_cell(ADDER_CELL, header, [ROOT / "spice" / "pr_2n2n2p_fa_1.spice"], tmp_path)
+    assert len(steps) == 45
+    assert worst_settle(steps).settle_ns < 10
+    assert worst_level(steps).level_error_pct < 10
 
 
 # worst picks

@@ -21,7 +21,9 @@ EDGE_NS = 1.0
 HOLD_NS = 20.0
 STEP_NS = EDGE_NS + HOLD_NS
 RAIL_FRACTION = 0.1
-TRAN_STEP = "2p"
+TRAN_STEP_PS = 2.0
+# ngspice's smallest step is this share of the largest one
+SMALLEST_STEP_SHARE = 1e-11
 
 MEASURE_LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.IGNORECASE)
 
@@ -106,8 +108,10 @@ def deck(cell, ports, states, header, netlists):
     lines += ["", f"Xcell {' '.join(port.lower() for port in ports)} {cell.name}", ""]
 
     stop = read_time(len(states) - 1) + 0.5
-    lines += [f".tran {TRAN_STEP} {stop:g}n", "", ".meas tran vdd_level find v(vdd) at=1n"]
+    lines += [f".tran {TRAN_STEP_PS:g}p {stop:g}n 0 {largest_step_ps(stop):.3g}p", "",
+              ".meas tran vdd_level find v(vdd) at=1n"]
     probes = []
+    watches = {}
     results = [logic.outputs(cell, state) for state in states]
     for step in range(len(states)):
         lines.append(f"* step {step}")
@@ -122,11 +126,33 @@ def deck(cell, ports, states, header, netlists):
             for rail, rises in ((output, rising), (f"{output}_N", 1 - rising)):
                 probe = Probe(step, rail, "last")
                 probes.append(probe)
-                wrong_side = (f"v({rail.lower()}) < {1 - RAIL_FRACTION:g}*vdd" if rises
-                              else f"v({rail.lower()}) > {RAIL_FRACTION:g}*vdd")
-                lines.append(f".meas tran {probe.name} max par('time*({wrong_side})') "
+                watch = watches.setdefault((rail, bool(rises)), watch_node(rail, rises))
+                lines.append(f".meas tran {probe.name} max v({watch}) "
                              f"from={edge_start(step):g}n to={read_time(step):g}n")
+
+    # ngspice allows at most 99 par() calls in a deck, fewer than an adder's probes,
+    # so each rail and direction gets one source that every step's probe reads.
+    lines += ["", "* time while a rail is on the wrong side of its new level, else 0"]
+    for (rail, rises), node in sorted(watches.items()):
+        wrong_side = (f"v({rail.lower()}) < {1 - RAIL_FRACTION:g}*vdd" if rises
+                      else f"v({rail.lower()}) > {RAIL_FRACTION:g}*vdd")
+        lines.append(f"B{node} {node} 0 v = time*({wrong_side})")
     return "\n".join(lines + [".end", ""]), probes
+
+
+def largest_step_ps(stop_ns):
+    """The print step, or more in a long run, so that ngspice's smallest step stays above the
+    resolution of a double at the end of the run.
+
+    With 2 ps the adder's 945 ns run stopped at its input edge at 735 ns with "Timestep too
+    small", on the schematic and on the extracted netlist at both corners.
+    """
+    resolution_ps = stop_ns * 1e3 * sys.float_info.epsilon
+    return max(TRAN_STEP_PS, resolution_ps / SMALLEST_STEP_SHARE)
+
+
+def watch_node(rail, rises):
+    return f"wait_{rail.lower()}_{'rise' if rises else 'fall'}"
 
 
 # ngspice output
