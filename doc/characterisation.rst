@@ -97,6 +97,13 @@ slower with A = 0. A pre-scan at the centre point still runs every side state
 first, to scale each table set's windows and to choose the state in which
 pin capacitance is measured.
 
+A cell with two output pairs runs the table set for every side state. An
+edge of one of the full adder's inputs moves both pairs in some side states
+and only the sum in others, so the share of energy that a rail takes differs
+between them by up to a factor of two. Such a cell writes one
+``internal_power`` group for each side state, with its ``when``, while its
+delay arcs keep the slowest side state.
+
 The energy of an edge is the charge drawn from PC and VDD times VDD, less
 leakage over the run and less CV\ :sup:`2` for each rail that rises into its
 load. The rest is shared evenly among the rails that the edge moves, as

@@ -175,12 +175,41 @@ def test_bad_results_fail(text, words):
 
 def test_edge_energy_by_hand():
     # 50 fC from PC at 1.2 V is 60 fJ; 10 fF charged to 1.2 V takes 14.4 fJ of it, and
-    # 1 uW of leakage over the 10.1 ns run another 10.1 fJ; two rails share the rest.
+    # 1 uW of leakage over the 10.1 ns run another 10.1 fJ.
     point = Point(0.1, 10.0, 10.0 - 0.1 / 0.6)
     figures = {"q_pc": -50e-15, "q_vdd": 0.0}
-    shares = run.edge_energy(INVERTER, TYPICAL, Edge("A", True, ()), point, figures, 1e-6)
-    share = (60 - 14.4 - 10.1) / 2 * 1e-3
-    assert shares == {"Y": pytest.approx(share), "Y_N": pytest.approx(share)}
+    energy = run.edge_energy(INVERTER, TYPICAL, Edge("A", True, ()), point, figures, 1e-6)
+    assert energy == pytest.approx((60 - 14.4 - 10.1) * 1e-3)
+
+
+FIGURES = {"q_pc": -50e-15, "q_vdd": 0.0}
+POINT = Point(0.1, 10.0, 10.0 - 0.1 / 0.6)
+
+
+@pytest.mark.parametrize("side, rails", [((("A", 0), ("CI", 0)), 2), ((("A", 1), ("CI", 0)), 4)],
+                         ids=["sum-only", "sum-and-carry"])
+def test_adder_rails_share_an_edge_evenly(side, rails):
+    # B moves S in every side state and CO only where A and CI differ
+    edge = Edge("B", True, side)
+    energy = run.edge_energy(ADDER, TYPICAL, edge, POINT, FIGURES, 1e-6)
+    assert run.rail_energy(ADDER, TYPICAL, edge, POINT, FIGURES, 1e-6, "S") == pytest.approx(energy / rails)
+
+
+def test_rail_that_the_edge_leaves_fails():
+    edge = Edge("B", True, (("A", 0), ("CI", 0)))
+    with pytest.raises(run.CharacterisationError, match="does not move CO"):
+        run.rail_energy(ADDER, TYPICAL, edge, POINT, FIGURES, 1e-6, "CO")
+
+
+def test_side_when_names_both_rails():
+    assert run.side_when((("A", 0), ("CI", 1))) == "!A&A_N&CI&!CI_N"
+    assert run.side_when(()) == ""
+
+
+def test_adder_runs_every_side_state_and_the_inverter_its_chosen_one():
+    chosen = {("B", "S"): (("A", 0), ("CI", 0)), ("B", "CO"): (("A", 1), ("CI", 0))}
+    assert len(run.energy_sides(ADDER, "B", chosen)) == 4
+    assert run.energy_sides(INVERTER, "A", {("A", "Y"): ()}) == [()]
 
 
 def test_liberty_functions_and_states():
@@ -192,6 +221,16 @@ def test_liberty_functions_and_states():
 def test_table_must_be_five_by_five():
     with pytest.raises(LibertyError):
         Table([[1.0] * 5] * 4)
+
+
+def test_energy_when_is_written():
+    table = Table([[0.1] * 5] * 5)
+    pin = liberty.OutputPin("S", "A ^ B ^ CI", power=[liberty.Power("B", table, table, "!A&A_N&!CI&CI_N"),
+                                                       liberty.Power("B", table, table)])
+    view = liberty.CellView("adder_case", 1.0, [], [pin], {"1": 0.1})
+    [cell] = liberty.parse(liberty.library(TYPICAL, [view])).find("cell")
+    powers = cell.find("pin", "S")[0].find("internal_power")
+    assert [group.attributes.get("when") for group in powers] == ["!A&A_N&!CI&CI_N", None]
 
 
 def test_written_liberty_reads_back():

@@ -131,12 +131,38 @@ def area(cell, rules):
 
 
 def edge_energy(cell, corner, edge, point, figures, leakage_watts):
-    """Energy in pJ that each moved rail takes from the supplies, less leakage and the load's own CV2."""
+    """Energy in pJ that an edge takes from the supplies, less leakage and the loads' own CV2."""
     moved = arcs.switching(cell, edge)
     supplies = -corner.vdd * (figures["q_pc"] + figures["q_vdd"])
     loads = sum(moved.values()) * point.load_ff * 1e-15 * corner.vdd ** 2
-    internal = supplies - leakage_watts * point.stop_ns * 1e-9 - loads
-    return {rail: internal / len(moved) * 1e12 for rail in moved}
+    return (supplies - leakage_watts * point.stop_ns * 1e-9 - loads) * 1e12
+
+
+def rail_energy(cell, corner, edge, point, figures, leakage_watts, rail):
+    """A moved rail's even share of the edge's energy, in pJ."""
+    moved = arcs.switching(cell, edge)
+    if rail not in moved:
+        raise CharacterisationError(f"{cell.name}: {edge.pair} in {edge.side} does not move {rail}")
+    return edge_energy(cell, corner, edge, point, figures, leakage_watts) / len(moved)
+
+
+def side_when(side):
+    """Liberty when of a side state, both rails of every held pair."""
+    return "&".join(f"{name}&!{name}_N" if value else f"!{name}&{name}_N" for name, value in side)
+
+
+def energy_tables(cell, corner, job, outcome, rail, leakage_watts):
+    """{rise or fall of the rail: Table} of one session's edges."""
+    tables = {}
+    for rising in (True, False):
+        edge = Edge(job.pair, rising, job.side)
+        way = "rise" if arcs.switching(cell, edge)[rail] else "fall"
+        values = [rail_energy(cell, corner, edge, point, outcome.figures[f"{index}{'r' if rising else 'f'}"],
+                              leakage_watts, rail) for index, point in enumerate(job.points)]
+        tables[way] = Table([values[row * len(LOADS_FF):(row + 1) * len(LOADS_FF)] for row in range(len(SLEWS_NS))])
+    if set(tables) != {"rise", "fall"}:
+        raise CharacterisationError(f"{cell.name}: {job.pair} does not move {rail} both ways in {job.side}")
+    return tables
 
 
 def view(cell, corner, sessions, pins, rules):
@@ -189,8 +215,8 @@ def view(cell, corner, sessions, pins, rules):
                         points, edge, figures = options[key]
                         delays.append(figures[index][f"d_{rail.lower()}"] * 1e9)
                         slews.append(figures[index][f"s_{rail.lower()}"] * 1e9)
-                        energies.append(edge_energy(cell, corner, edge, points[index], figures[index],
-                                                    leakage_watts)[rail])
+                        energies.append(rail_energy(cell, corner, edge, points[index], figures[index],
+                                                    leakage_watts, rail))
                     tables[way] = tuple(Table([values[row * len(LOADS_FF):(row + 1) * len(LOADS_FF)]
                                                for row in range(len(SLEWS_NS))]) for values in (delays, slews, energies))
                 sense = arcs.sense(cell, pair, output)
@@ -201,7 +227,12 @@ def view(cell, corner, sessions, pins, rules):
                                         tables["rise"][1], tables["fall"][1]))
 
                 # The pair's two rails switch together, so the energy goes with the true rail only.
-                pin.power.append(Power(pair, tables["rise"][2], tables["fall"][2]))
+                if len(cell.outputs) > 1:
+                    for held in sides:
+                        energies = energy_tables(cell, corner, *sessions[(pair, held)], rail, leakage_watts)
+                        pin.power.append(Power(pair, energies["rise"], energies["fall"], side_when(held)))
+                else:
+                    pin.power.append(Power(pair, tables["rise"][2], tables["fall"][2]))
             try:
                 pin.max_capacitance = liberty.load_limit([table for arc in pin.arcs for table in
                                                           (arc.rise_transition, arc.fall_transition)])

@@ -36,6 +36,7 @@ class Power:
     related: str
     rise: Table
     fall: Table
+    when: str = ""  # the side state it holds in, or always
 
 
 @dataclass
@@ -213,8 +214,10 @@ def _cell(view):
                 lines += _table(kind, "delay_template", getattr(arc, kind), 8)
             lines.append("      }")
         for power in pin.power:
-            lines += ["      internal_power () {", f'        related_pin : "{power.related}";',
-                      f"        related_pg_pin : {view.supply};"]
+            lines += ["      internal_power () {", f'        related_pin : "{power.related}";']
+            if power.when:
+                lines.append(f'        when : "{power.when}";')
+            lines.append(f"        related_pg_pin : {view.supply};")
             lines += _table("rise_power", "power_template", power.rise, 8)
             lines += _table("fall_power", "power_template", power.fall, 8)
             lines.append("      }")
