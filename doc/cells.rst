@@ -41,8 +41,13 @@ Every cell is one row high (7.56 um) and a whole number of 0.48 um sites wide. D
      - A A_N B B_N S S_N Y Y_N
      - 12
      - 43.546
+   * - pr_2n2n2p_fa_1
+     - S = A ^ B ^ CI, CO = maj(A, B, CI)
+     - A A_N B B_N CI CI_N S S_N CO CO_N
+     - 28
+     - 101.61
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails.toml`` on the commit that added this table. Pin capacitances, delays and energies are in the Liberty files, and doc/characterisation.rst explains how they are made.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails.toml`` on the commit that added each row. Pin capacitances, delays and energies are in the Liberty files, and doc/characterisation.rst explains how they are made.
 
 2N-2N2P inverter
 ----------------
@@ -261,11 +266,141 @@ The table sets the MUX2 beside the kit's static CMOS multiplexer. Our delays are
 
 Our figures come from lib/pulse_rails_typ_1p20V_25C.lib and the area from ``CELL.area_um2`` of ``signoff run signoff/pulse_rails.toml``, both on the commit that resized the cell. The kit's come from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, at the grid point nearest ours. At the centre of our tables (0.5 ns and 10 fF) Y rises 3.98 ns after A at the typical corner and 11.0 ns after it at the slow one.
 
+2N-2N2P full adder
+------------------
+
+The full adder is two 2N-2N2P gates on one PC, the sum and the carry of the thesis on adiabatic logic for low-power integrated circuits (section 5.3). Each gate has a latch like the inverter's and NMOS trees that pull an output to VSS when it must be 0. The sum trees are three high, with CI at the output, B in the middle and A at VSS, and the two B branches of each sum tree share their lower nodes. spice/pr_2n2n2p_fa_1.spice gives the nodes of every device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - part
+     - gates
+     - W/L (um)
+   * - XP1 to XP4
+     - latch PMOS of S and CO, sources on PC, bulks on VDD
+     - S, S_N, CO, CO_N
+     - 0.15/0.13
+   * - XN1 to XN4
+     - latch NMOS of S and CO
+     - S, S_N, CO, CO_N
+     - 0.15/0.13
+   * - XN5 to XN12
+     - tree on S, to VSS when A ^ B ^ CI is 0
+     - A, A_N, B, B_N, CI, CI_N
+     - 0.30/0.13
+   * - XN13 to XN20
+     - tree on S_N, to VSS when A ^ B ^ CI is 1
+     - A, A_N, B, B_N, CI, CI_N
+     - 0.30/0.13
+   * - XN21 to XN25
+     - tree on CO_N, A.B + CI.(A + B)
+     - A, B, CI
+     - 0.30/0.13
+   * - XN26 to XN30
+     - tree on CO, the same of the complements
+     - A_N, B_N, CI_N
+     - 0.30/0.13
+
+The sum latch stands at the left end of the cell and the carry latch at the right end. Each is drawn like the inverter's latch, with the NMOS at the bottom, the PMOS on top on the same poly and the PC stack between them, but its Activ narrows to 0.15 um under the gates and its contacts keep Gat.d from them. The tree on S lies in a row from 3.97 to 4.27 um and the tree on S_N in a row from 1.10 to 1.40 um, and each of their eight poly lines is a gate in both rows. The carry trees lie on the right, where the A and B devices of each carry output's A.B path stand over the A and B devices of its CI branch on shared poly lines. Every input gate is contacted on one of six Metal1 rails above the trees, from 5.215 to 7.04 um, and the input pins are pads on these rails.
+
+A sum tree whose output must reach its latch and whose VSS must reach the rail cannot be wired in one layer. Each sum tree therefore has wiring on both sides of its row, and one Metal1 line of each crosses a device of its own tree, whose contacts stand 0.68 um apart for it. Each latch takes the rail on its far side through a poly stub under the near one.
+
+The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan contacts the lower row's gates on rails between the two rows, where they would cross the VSS of the upper row and the wires from the sum trees to their single devices, and Metal2 is kept for the PC stack. The drawn cell puts the rails above the trees instead, which needs every lower gate under an upper gate of the same input, and moves the latches to the ends.
+
+.. list-table:: Pins of pr_2n2n2p_fa_1, capacitance from the committed Liberty (make lib)
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - capacitance, typical (fF)
+     - capacitance, slow (fF)
+   * - A, A_N
+     - input
+     - 4.742, 4.790
+     - 4.647, 4.715
+   * - B, B_N
+     - input
+     - 6.856, 7.615
+     - 6.741, 7.507
+   * - CI, CI_N
+     - input
+     - 4.056, 5.053
+     - 3.999, 5.021
+   * - S, S_N
+     - output, at most 8.30 and 7.82 fF in static mode, 7.51 fF in four-phase operation
+     -
+     -
+   * - CO, CO_N
+     - output, at most 50 fF in static mode, 7.51 fF in four-phase operation
+     -
+     -
+   * - PC
+     - power clock (Liberty primary_power)
+     -
+     -
+
+The static-mode limits are the typical Liberty's ``max_capacitance``, and the four-phase limit is the slow corner's row of doc/reports/fourphase_load.md (``python -m pulse_rails.study.fourphase_load --cell pr_2n2n2p_inv_1 --cell pr_2n2n2p_fa_1 --jobs 2``).
+
+.. list-table:: Results of pr_2n2n2p_fa_1
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - source
+   * - delay from A to S, rise and fall (ns)
+     - 4.616, 3.554
+     - 5.317, 3.353
+     - committed Liberty, 0.5 ns input slew and 10 fF
+   * - delay from A to CO, rise and fall (ns)
+     - 1.064, 0.571
+     - 1.719, 0.761
+     - committed Liberty, 0.5 ns input slew and 10 fF
+   * - longest static flip (ns)
+     - 2.002
+     - 2.296
+     - static-flip bench, from A B CI = 000 to 111
+   * - four-phase samples that disagree with the model
+     - 0 of 520
+     - 130 of 520
+     - four-phase bench, 10 fF on each output rail
+   * - worst four-phase margin (mV)
+     - 61.9
+     - -12.2
+     - four-phase bench, 10 fF on each output rail
+
+The bench figures are those of ``.venv/bin/python -m pulse_rails.benches.static_flip --cell pr_2n2n2p_fa_1 --corner CORNER`` and ``.venv/bin/python -m pulse_rails.benches.fourphase --cell pr_2n2n2p_fa_1 --corner CORNER`` on the extracted netlist, which ``signoff run`` repeats. Note that the sum output is slow in static mode. Its three-high tree pulls the output down against a latch PMOS that is fully on, so most of the delay passes before the output moves, and the output's rising transition at the same point is 0.455 ns at the typical corner. At the slow corner every recover sample disagrees, because the high rail of both outputs stays at 0.552 V after recover, above VDD/2 (0.540 V). This is finding T2 of the third review (doc/design_review.rst), now on the drawn cell, and it stands in signoff/pending.
+
+Yosys maps a one-bit full adder (``assign {co, s} = a + b + ci``) onto two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1 of the kit, with ``read_verilog``, ``synth``, ``abc -liberty`` and ``stat -liberty`` on the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The kit's input loads below are the ``capacitance`` of the pins that each input drives in that mapping, from the same Liberty. Our loads are those of both rails of a pair at the typical corner, since the two rails switch together.
+
+.. list-table:: pr_2n2n2p_fa_1 against the kit cells of a one-bit full adder
+   :header-rows: 1
+
+   * - figure
+     - pr_2n2n2p_fa_1
+     - kit cells
+   * - area (um2)
+     - 101.61
+     - 50.80
+   * - load on A (fF)
+     - 9.53
+     - 8.29 (xor2 A, and2 A)
+   * - load on B (fF)
+     - 14.47
+     - 8.46 (a21o A1, xor2 A)
+   * - load on CI (fF)
+     - 9.11
+     - 7.67 (and2 B, xor2 B)
+
+The adder takes twice the area of the kit's mapping, and its B pair loads its driver 1.7 times as much, because each B rail drives six gates, against four for each A rail and three for each CI rail.
+
 Cells not drawn yet
 -------------------
 
 The rest of the plan's cells stand on the pending list until they are drawn:
-pr_2n2n2p_fa_1, pr_tie_1, pr_cmos2dr_1, pr_dr2cmos_1,
+pr_tie_1, pr_cmos2dr_1, pr_dr2cmos_1,
 pr_2n2n2p_buf_1, pr_ecrl_inv_1, pr_pfal_nand2_1, pr_pfal_nor2_1 and
 pr_pfal_xor2_1.
 

@@ -386,6 +386,10 @@ plus the outputs. A 7.56 um row has fifteen (0.84 to 6.72 um), and the ones
 above the trees and over the PMOS zone, which holds only four small latch
 PMOS, are nearly free. So the template takes the height of two kit rows.
 
+The drawn pr_2n2n2p_fa_1 keeps this height but not these sticks. It contacts
+every input above the trees, puts the latches at the ends and is 28 sites
+wide (doc/cells.rst).
+
 Static-flip sizing
 ------------------
 
