@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import layers
-from .draw import snap_down
+from .draw import LayoutError, snap_down
 from .kit import Kit
 from .row import check_zones, edges, frame, side_margin, site_count
 
@@ -12,7 +12,6 @@ from .row import check_zones, edges, frame, side_margin, site_count
 class Geometry:
     """Pitches and heights in nm that the adder takes from the rules."""
 
-    contact: int
     diffusion: int
     latch_width: int
     pitch: int
@@ -28,7 +27,6 @@ def geometry(kit):
     r = kit.r
     reach = kit.contact // 2 + kit.endcap
     return Geometry(
-        contact=kit.contact,
         diffusion=kit.diffusion_width,
         latch_width=r["Act.a"],
         pitch=kit.gate_pitch,
@@ -52,7 +50,7 @@ class Wiring:
     def path(self, *points):
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
-                raise ValueError(f"{self.canvas.name}: Metal1 from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
+                raise LayoutError(f"{self.canvas.name}: Metal1 from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
             self.canvas.rect(layers.METAL1, min(x0, x1) - self.half, min(y0, y1) - self.half,
                              max(x0, x1) + self.half, max(y0, y1) + self.half)
 
@@ -163,7 +161,8 @@ def full_adder(r, name):
     canvas = frame(r, name, sites)
     wires = Wiring(canvas, line)
 
-    # latches, each like the inverter's: NMOS and PMOS on shared poly, PC stack in the middle
+    # latches, each like the inverter's: NMOS and PMOS on shared poly, PC stack in the middle,
+    # cross contacts at the inverter's heights
     cross = {"g2": n_bottom + g.diffusion + 3 * kit.poly_pad + kit.poly_pad + r["Gat.b"] + half_pad}
     cross["g1"] = cross["g2"] + kit.poly_pad + r["Gat.b"]
     track = row["pc_track_y"]
@@ -196,10 +195,9 @@ def full_adder(r, name):
                 c_stub[1] + half_pad)
     kit.poly_contact(canvas, *c_stub)
 
-    # sum trees
-    upper = ["n3", "n2", "S", "n1", "n4", "n2", "n4", "VSS", "n3", "n1"]
-    lower = ["n7", "n5", "S_N", "n6", "n8", "n6", "n7", "VSS", "n8", "n5"]
-    assert len(upper) == len(lower) == len(p)
+    # sum trees on contacts p0 to p9
+    #   upper  n3 [B_N] n2 [CI_N] S   [CI] n1 [B_N] n4 | n2 [B] n4 [A] VSS [A_N] n3 [B] n1
+    #   lower  n7 [B_N] n5 [CI_N] S_N [CI] n6 [B_N] n8 | n6 [B] n7 [A] VSS [A_N] n8 [B] n5
     for y_bottom in (upper_mid - g.diffusion // 2, lower_bottom):
         strip(kit, canvas, y_bottom, p[:5])
         strip(kit, canvas, y_bottom, p[5:])
@@ -224,7 +222,9 @@ def full_adder(r, name):
                (s_stub[0], s_stub[1]))
     wires.path((p[7], lower_mid), (p[7], 0))
 
-    # carry trees
+    # carry trees on contacts q0 to q7
+    #   upper  m2 [CI] CO_N [A] x [B] VSS [B_N] x [A_N] CO
+    #   lower           VSS [A] m2 [B] VSS [B_N] m4 [A_N] VSS | m4 [CI_N] CO
     carry_upper = ["m2", "CO_N", None, "VSS", None, "CO"]
     strip(kit, canvas, upper_mid - g.diffusion // 2, q[:6], contacted=[q[k] for k, net in enumerate(carry_upper) if net])
     strip(kit, canvas, n_bottom, q[1:6])
