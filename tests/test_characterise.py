@@ -206,10 +206,10 @@ def test_side_when_names_both_rails():
     assert run.side_when(()) == ""
 
 
-def test_adder_runs_every_side_state_and_the_inverter_its_chosen_one():
-    chosen = {("B", "S"): (("A", 0), ("CI", 0)), ("B", "CO"): (("A", 1), ("CI", 0))}
-    assert len(run.energy_sides(ADDER, "B", chosen)) == 4
-    assert run.energy_sides(INVERTER, "A", {("A", "Y"): ()}) == [()]
+def test_every_side_state_of_a_pair_gets_a_table_session():
+    # B moves the sum in all four holdings of A and CI, and the carry in two of them
+    assert len(run.candidates(ADDER, "B")) == 4
+    assert run.candidates(INVERTER, "A") == [()]
 
 
 def test_liberty_functions_and_states():
@@ -224,7 +224,7 @@ def test_table_must_be_five_by_five():
 
 
 def test_energy_when_is_written():
-    table = Table([[0.1] * 5] * 5)
+    table = Table([[0.1] * len(LOADS_FF)] * len(SLEWS_NS))
     pin = liberty.OutputPin("S", "A ^ B ^ CI", power=[liberty.Power("B", table, table, "!A&A_N&!CI&CI_N"),
                                                        liberty.Power("B", table, table)])
     view = liberty.CellView("adder_case", 1.0, [], [pin], {"1": 0.1})

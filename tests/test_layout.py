@@ -256,7 +256,10 @@ def test_signal_pins_reach_a_metal2_track(r, cell):
     for port in [port for port in cell.ports if port not in ("PC", "VDD", "VSS")]:
         marks = [(x, y) for layer, text, x, y in canvas.labels if layer == layers.METAL1_LABEL and text == port]
         pins = [box for box in boxes(canvas, layers.METAL1_PIN) if any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for x, y in marks)]
-        assert any(box[0] <= column - half and column + half <= box[2] and box[3] - box[1] >= kit.pin_length
+        # a Via1 pad may take its end enclosure along either axis
+        assert any((box[0] <= column - half and column + half <= box[2] and box[3] - box[1] >= kit.pin_length)
+                   or (box[0] <= column - kit.pin_length // 2 and column + kit.pin_length // 2 <= box[2]
+                       and box[3] - box[1] >= kit.pin_width)
                    for box in pins for column in columns), port
 
 
