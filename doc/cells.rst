@@ -269,6 +269,8 @@ Our figures come from lib/pulse_rails_typ_1p20V_25C.lib and the area from ``CELL
 2N-2N2P full adder
 ------------------
 
+.. image:: pictures/pr_2n2n2p_fa_1.png
+
 The full adder is two 2N-2N2P gates on one PC, the sum and the carry of the thesis on adiabatic logic for low-power integrated circuits (section 5.3). Each gate has a latch like the inverter's and NMOS trees that pull an output to VSS when it must be 0. The sum trees are three high, with CI at the output, B in the middle and A at VSS, and the two B branches of each sum tree share their lower nodes. spice/pr_2n2n2p_fa_1.spice gives the nodes of every device.
 
 .. list-table::
@@ -329,7 +331,7 @@ The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan 
      - 4.056, 5.053
      - 3.999, 5.021
    * - S, S_N
-     - output, at most 8.30 and 7.82 fF in static mode, 7.51 fF in four-phase operation
+     - output, at most 50 fF in static mode, 7.51 fF in four-phase operation
      -
      -
    * - CO, CO_N
@@ -351,12 +353,12 @@ The static-mode limits are the typical Liberty's ``max_capacitance``, and the fo
      - slow
      - source
    * - delay from A to S, rise and fall (ns)
-     - 4.616, 3.554
-     - 5.317, 3.353
+     - 4.616, 3.594
+     - 5.317, 3.390
      - committed Liberty, 0.5 ns input slew and 10 fF
    * - delay from A to CO, rise and fall (ns)
-     - 1.064, 0.571
-     - 1.719, 0.761
+     - 1.088, 0.571
+     - 1.732, 0.761
      - committed Liberty, 0.5 ns input slew and 10 fF
    * - longest static flip (ns)
      - 2.002

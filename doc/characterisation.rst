@@ -171,10 +171,11 @@ second ngspice run set up apart from the characteriser.
 Time and budget
 ---------------
 
-``make lib`` prints its time as a CI stage. On the commit that resized the
-MUX2 it took 18 s on this machine's 8 workers. A table set of 60 transients
-took 5.0 s for the inverter and 9.3 s on average for the MUX2 at the typical
-corner, and 4.2 and 7.3 s at the slow one (build/lib/times.json).
+``make lib`` prints its time as a CI stage. On the commit that merged the full
+adder it took 74 s on this machine's 8 workers for the three logic cells at
+both corners. A table set of 60 transients took 2.9 s for the inverter, 4.6 s
+on average for the MUX2 and 13.8 s for the adder at the typical corner, and
+2.3, 5.1 and 12.8 s at the slow one (build/lib/times.json).
 
 The budget of the plan is 15 minutes on 2 cores for every planned cell at
 both corners. pulse_rails/characterise/budget.py counts the runs of each
@@ -184,10 +185,11 @@ of every characterised cell from the last ``make lib`` (the slower corner of
 each) and writes pulse_rails/characterise/calibration.csv. A cell that is not
 drawn yet is projected from the slowest time per transistor of its family,
 times its own transistor count, so PFAL cells scale from the MUX2 and
-2N-2N2P cells from the inverter. The calibration ran with 8 workers sharing
-the machine, which makes each run slower than on an idle core.
+2N-2N2P cells from the inverter and the adder. The calibration ran with 8
+workers sharing the machine, which makes each run slower than on an idle
+core.
 
-.. list-table:: Planned cells, runs a corner and projected time per run
+.. list-table:: Planned cells, runs a corner and time per run
    :header-rows: 1
 
    * - cell
@@ -197,41 +199,39 @@ the machine, which makes each run slower than on an idle core.
    * - pr_2n2n2p_inv_1 (drawn), pr_2n2n2p_buf_1
      - 6
      - 66
-     - 98
+     - 48
    * - pr_ecrl_inv_1
      - 4
      - 66
-     - 65
+     - 32
    * - pr_pfal_nand2_1, pr_pfal_nor2_1
      - 8
      - 132
-     - 85
+     - 57
    * - pr_pfal_xor2_1
      - 12
      - 256
-     - 128
+     - 85
    * - pr_pfal_mux2_1 (drawn)
      - 12
      - 386
-     - 128
-   * - pr_2n2n2p_fa_1
-     - 36
+     - 85
+   * - pr_2n2n2p_fa_1 (drawn)
+     - 34
      - 758
-     - 589
+     - 230
    * - pr_tie_1
      - 4
      - 1
-     - 65
+     - 32
    * - pr_cmos2dr_1
      - 8
      - 66
-     - 131
+     - 65
    * - pr_dr2cmos_1
      - 10
      - 126
-     - 164
+     - 81
 
-All of them together project to 10.2 minutes on 2 cores, most of it the full
-adder, and tests/test_characterise.py fails when the projection passes 15
-minutes. The adder's figure scales the inverter's time by six for its 36
-transistors and will be replaced by its own once it is drawn.
+All of them together project to 4.7 minutes on 2 cores, and
+tests/test_characterise.py fails when the projection passes 15 minutes.

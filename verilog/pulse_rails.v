@@ -56,3 +56,51 @@ module pr_pfal_mux2_1 (A, A_N, B, B_N, S, S_N, Y, Y_N, PC);
     (S_N => Y_N) = (3.907, 5.169);
   endspecify
 endmodule
+
+// pr_2n2n2p_fa_1: S = A ^ B ^ CI, CO = (A & B) | (CI & (A ^ B))
+module pr_2n2n2p_fa_1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N, PC);
+  input A, A_N, B, B_N, CI, CI_N;
+  output S, S_N, CO, CO_N;
+  input PC;
+
+  reg stored_S;
+  reg stored_CO;
+
+  always @(*)
+    if ((A ^ A_N) === 1'b1 && (B ^ B_N) === 1'b1 && (CI ^ CI_N) === 1'b1) begin
+      stored_S = A ^ B ^ CI;
+      stored_CO = (A & B) | (CI & (A ^ B));
+    end
+
+  assign S = PC ? stored_S : 1'bz;
+  assign S_N = PC ? !stored_S : 1'bz;
+  assign CO = PC ? stored_CO : 1'bz;
+  assign CO_N = PC ? !stored_CO : 1'bz;
+
+  specify
+    (A => S) = (4.616, 3.594);
+    (A_N => S) = (4.616, 3.594);
+    (B => S) = (4.631, 3.611);
+    (B_N => S) = (4.631, 3.611);
+    (CI => S) = (4.631, 3.605);
+    (CI_N => S) = (4.631, 3.605);
+    (A => S_N) = (4.547, 3.639);
+    (A_N => S_N) = (4.547, 3.639);
+    (B => S_N) = (4.567, 3.654);
+    (B_N => S_N) = (4.567, 3.654);
+    (CI => S_N) = (4.563, 3.654);
+    (CI_N => S_N) = (4.563, 3.654);
+    (A => CO) = (1.088, 0.571);
+    (A_N => CO) = (1.088, 0.571);
+    (B => CO) = (1.069, 0.5545);
+    (B_N => CO) = (1.069, 0.5545);
+    (CI => CO) = (1.079, 0.5741);
+    (CI_N => CO) = (1.079, 0.5741);
+    (A => CO_N) = (1.107, 0.5654);
+    (A_N => CO_N) = (1.107, 0.5654);
+    (B => CO_N) = (1.088, 0.5546);
+    (B_N => CO_N) = (1.088, 0.5546);
+    (CI => CO_N) = (1.081, 0.5671);
+    (CI_N => CO_N) = (1.081, 0.5671);
+  endspecify
+endmodule
