@@ -1,0 +1,1 @@
+"""KLayout rule decks for adiabatic cells on SG13G2."""
