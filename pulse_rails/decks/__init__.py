@@ -156,9 +156,12 @@ def describe(verdict):
     if verdict.nothing:
         return f"nothing to judge ({verdict.nothing})"
     text = f"{verdict.status} ({verdict.judged}"
-    closest = verdict.figures.get("closest_um")
     if verdict.deck == "rails" and "closest_um" in verdict.figures:
-        text += ", closest power-clock Metal1 " + ("over 10 um" if closest is None else f"{closest:.3f} um") + " from a rail"
+        closest = verdict.figures["closest_um"]
+        if closest is None:
+            text += ", no other power-clock Metal1 within 10 um of a rail"
+        else:
+            text += f", closest power-clock Metal1 {closest:.3f} um from a rail"
     return text + ")"
 
 
