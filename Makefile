@@ -3,8 +3,9 @@
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
+BLOCK_GDS ?= build/block/block.gds
 
-.PHONY: all gds extract lib views pictures update-views rules sizing pfal-sizing fourphase-load test pytest signoff pending clean
+.PHONY: all gds extract lib views pictures update-views rules sizing pfal-sizing fourphase-load decks decks-block kit-decks-report test pytest signoff pending clean
 
 all: gds lib views
 
@@ -49,11 +50,26 @@ pfal-sizing:
 fourphase-load: extract
 	$(PYTHON) -m pulse_rails.study.fourphase_load
 
+# rails and bulks decks on every library cell between two taps, and on the kit's cells against doc/reports/kit_decks.md
+decks: gds
+	$(PYTHON) -m pulse_rails.decks library
+	$(PYTHON) -m pulse_rails.decks kit --check doc/reports/kit_decks.md
+
+# the same decks on the routed block, which must have been built
+decks-block:
+	$(PYTHON) -m pulse_rails.decks rails $(BLOCK_GDS)
+	$(PYTHON) -m pulse_rails.decks bulks $(BLOCK_GDS)
+
+kit-decks-report:
+	$(PYTHON) -m pulse_rails.decks kit --report doc/reports/kit_decks.md
+
 # Each step prints its wall time, which CI shows as a stage. Run make first: the
 # tests and sign-off judge what it built.
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
 	echo "== stage 'pytest' took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory decks; status=$$?; \
+	echo "== stage 'decks' took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "== stage 'signoff run' took $$(( $$(date +%s) - start )) s"; exit $$status
 

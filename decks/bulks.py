@@ -55,9 +55,9 @@ def check(extraction, dc=DC, expect_pc=True):
         markers = [polygon.to_dtype(extraction.dbu) for polygon in extraction.shapes(bulk, "nwell").each()]
         markers += [db.DBox(device.trans.disp.x - 0.05, device.trans.disp.y - 0.05,
                             device.trans.disp.x + 0.05, device.trans.disp.y + 0.05) for device in members]
-        verdict.findings.append(Finding(category, f"{len(members)} PMOS ({where} um): {message}", markers))
+        verdict.findings.append(Finding(category, f"{len(members)} PMOS gate(s) ({where} um): {message}", markers))
 
-    verdict.judged = f"{len(devices)} PMOS in {len(wells)} well net(s), {on_dc} on {', '.join(dc)}"
+    verdict.judged = f"{len(devices)} PMOS gate(s) in {len(wells)} well net(s), {on_dc} on {', '.join(dc)}"
     verdict.figures["pmos"] = len(devices)
     verdict.figures["pmos_on_dc"] = on_dc
     return verdict

@@ -32,7 +32,8 @@ def cell_text(run, cell, deck):
     if verdict.findings:
         return "finding: " + "; ".join(finding.message for finding in verdict.findings)
     if deck == "bulks":
-        return f"pass ({verdict.figures['pmos']} PMOS, every bulk on VDD)"
+        count = verdict.figures["pmos"]
+        return f"pass ({count} PMOS gate{'s' if count != 1 else ''}, every bulk on VDD)"
     return f"pass ({verdict.judged})"
 
 
