@@ -4,6 +4,7 @@ import importlib
 import importlib.util
 import os
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -116,6 +117,7 @@ class Run:
     errors: dict = field(default_factory=dict)  # (cell, deck): message
     cells: list = field(default_factory=list)
     seconds: float = 0.0
+    spent: dict = field(default_factory=dict)  # extraction and each deck: seconds summed over cells
 
     @property
     def findings(self):
@@ -126,6 +128,7 @@ def judge(run, label, layout, top, decks, dc=("VDD",), expect_pc=True, spacing=N
     """Both decks on one extraction of top."""
     sg13g2 = DECK["sg13g2"]
     run.cells.append(label)
+    start = time.monotonic()
     try:
         extraction = sg13g2.Extraction(layout, top)
         edges = sg13g2.boundary_edges(layout, top)
@@ -133,7 +136,10 @@ def judge(run, label, layout, top, decks, dc=("VDD",), expect_pc=True, spacing=N
         for deck in decks:
             run.errors[label, deck] = str(error)
         return
+    finally:
+        run.spent["extraction"] = run.spent.get("extraction", 0.0) + time.monotonic() - start
     for deck in decks:
+        start = time.monotonic()
         try:
             if deck == "rails":
                 supplies = tuple(dict.fromkeys(DECK["rails"].SUPPLIES + tuple(dc)))
@@ -148,6 +154,7 @@ def judge(run, label, layout, top, decks, dc=("VDD",), expect_pc=True, spacing=N
             run.verdicts[label, deck] = verdict
         except (DeckError, RuntimeError) as error:
             run.errors[label, deck] = str(error)
+        run.spent[deck] = run.spent.get(deck, 0.0) + time.monotonic() - start
 
 
 # reports
@@ -166,7 +173,9 @@ def describe(verdict):
 
 
 def summary(run, deck):
-    lines = [f"{deck} deck, {run.name}: {len(run.cells)} layout(s) in {run.seconds:.2f} s"]
+    lines = [f"{deck} deck, {run.name}: {len(run.cells)} layout(s) in {run.seconds:.2f} s, of which "
+             f"{run.spent.get('extraction', 0.0):.2f} s extraction shared by the decks and "
+             f"{run.spent.get(deck, 0.0):.2f} s this deck's check"]
     for cell in run.cells:
         if (cell, deck) in run.errors:
             lines.append(f"{cell}: ERROR {run.errors[cell, deck]}")
