@@ -7,6 +7,9 @@ from .verdict import Finding, Verdict, power_clocks
 
 DC = ("VDD",)
 
+# PMOS named in one finding's message; the report database marks them all
+LISTED = 4
+
 
 def check(extraction, dc=DC, expect_pc=True):
     name = extraction.top.name
@@ -40,7 +43,9 @@ def check(extraction, dc=DC, expect_pc=True):
         clock = power_clocks(names)
         ties = extraction.shapes(bulk, "ntap")
         where = ", ".join(f"{device.device_class().name} at {device.trans.disp.x:.3f}, {device.trans.disp.y:.3f}"
-                          for device in members)
+                          for device in members[:LISTED])
+        if len(members) > LISTED:
+            where += f" and {len(members) - LISTED} more"
         if clock:
             category, message = "bulk_on_power_clock", f"bulk on {', '.join(sorted(names))}, which carries the power clock"
         elif ties.is_empty():

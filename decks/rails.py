@@ -43,7 +43,7 @@ def check(extraction, edges, spacing_um, supplies=SUPPLIES, expect_pc=True):
 
     # a rail in one net with a power clock
     rails = db.Region()
-    for cluster, (net, shapes) in found.items():
+    for net, shapes in found.values():
         names = extraction.names(net)
         clock = power_clocks(names)
         if clock:

@@ -47,7 +47,7 @@ UNSUPPORTED = {
     NBULAY: "nBuLay (isolated wells)",
     (36, 0): "MIM",
     (60, 0): "DigiSub",
-    (46, 21): "PWell block",
+    PWELL_BLOCK: "PWell block",
 }
 
 PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
@@ -208,9 +208,6 @@ class Extraction:
 
     def devices(self, kinds):
         return [device for device in self.circuit.each_device() if device.device_class().name in kinds]
-
-    def um(self, value):
-        return value * self.dbu
 
 
 def boundary_edges(layout, top):

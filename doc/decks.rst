@@ -190,6 +190,10 @@ and PC track.
      - PC Metal1 touching VSS, and overlapping it by 0.05 um
      - ``rail_on_power_clock``
    * - rails
+     - PC Metal1 past the end of VSS, corner to corner 0.184 um away, and
+       0.177 um away
+     - pass, ``power_clock_at_rail``
+   * - rails
      - PC reaching VSS through a Via1 and Metal2 jumper
      - ``rail_on_power_clock``
    * - rails

@@ -74,6 +74,13 @@ def test_rails_space_follows_the_rule(tmp_path):
     assert both.verdicts["case", "rails"].status == "pass"
 
 
+@pytest.mark.parametrize("offset, status", [(130, 0), (125, 1)])
+def test_rails_corner_to_corner(tmp_path, capsys, offset, status):
+    # 130 nm in x and y is 184 nm apart, 125 nm is 177 nm
+    code, printed = judged(tmp_path, capsys, "rails", cases.pc_past_rail_end(offset))
+    assert code == status, printed.out
+
+
 @pytest.mark.parametrize("first, second", [(300, 500), (500, 300)])
 def test_rails_closest_is_the_nearer_piece(tmp_path, capsys, first, second):
     code, printed = judged(tmp_path, capsys, "rails", cases.two_pc_pieces(first, second))

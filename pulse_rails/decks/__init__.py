@@ -80,7 +80,7 @@ def read(path, top=None):
     return layout, cell
 
 
-def width(layout, cell):
+def boundary(layout, cell):
     index = layout.find_layer(*DECK["sg13g2"].BOUNDARY)
     box = cell.bbox_per_layer(index) if index is not None else db.Box()
     if box.empty():
@@ -91,17 +91,18 @@ def width(layout, cell):
 def between_taps(gds, top, tap_gds, tap=TAP):
     """The cell abutted between two taps, as sign-off's DRC places a row cell."""
     layout, cell = read(gds, top)
-    if cell.name != tap or Path(tap_gds).resolve() != Path(gds).resolve():
+    if Path(tap_gds).resolve() != Path(gds).resolve():
         if layout.cell(tap) is not None:
             raise DeckError(f"{gds} already holds a cell {tap}")
-        tap_layout, tap_cell = read(tap_gds, tap)
-        copy = layout.create_cell(tap)
-        copy.copy_tree(tap_cell)
+        source_layout, source = read(tap_gds, tap)
+        layout.create_cell(tap).copy_tree(source)
+    elif layout.cell(tap) is None:
+        raise DeckError(f"{gds} has no cell {tap}")
     tap_cell = layout.cell(tap)
     row = layout.create_cell(f"{cell.name}_between_taps")
     x = 0
     for member in (tap_cell, cell, tap_cell):
-        box = width(layout, member)
+        box = boundary(layout, member)
         row.insert(db.CellInstArray(member.cell_index(), db.Trans(x - box.left, 0)))
         x += box.width()
     return layout, row
@@ -125,7 +126,7 @@ class Run:
 
 
 def judge(run, label, layout, top, decks, dc=("VDD",), expect_pc=True, spacing=None):
-    """Both decks on one extraction of top."""
+    """The given decks on one extraction of top."""
     sg13g2 = DECK["sg13g2"]
     run.cells.append(label)
     start = time.monotonic()

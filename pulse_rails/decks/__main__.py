@@ -13,12 +13,10 @@ def single(args, decks):
     start = time.monotonic()
     if args.tap:
         layout, top = between_taps(args.gds, args.top, args.tap, args.tap_cell)
-        label = f"{args.top or top.name}_between_taps"
     else:
         layout, top = read(args.gds, args.top)
-        label = top.name
-    run = Run(label)
-    judge(run, label, layout, top, decks, dc=["VDD", *args.dc], expect_pc=not args.pc_optional)
+    run = Run(top.name)
+    judge(run, top.name, layout, top, decks, dc=["VDD", *args.dc], expect_pc=not args.pc_optional)
     run.seconds = time.monotonic() - start
     return run, Path(args.gds)
 

@@ -99,6 +99,16 @@ def pc_beside_vdd(distance):
     return case
 
 
+def pc_past_rail_end(offset):
+    """A PC piece beyond the right end of VSS, its corner offset by the same x and y from the rail's."""
+    case = Case(f"pc_past_rail_end_{offset}")
+    case.stack_to_track(4300)
+    right = case.width + offset + 200
+    case.rect(METAL1, 4200, TRACK - 145, right, TRACK + 145)
+    case.rect(METAL1, case.width + offset, RAIL + offset, right, TRACK)
+    return case
+
+
 def two_pc_pieces(first, second):
     """Two PC pieces above VSS, drawn in the given order of distances."""
     case = Case(f"two_pc_pieces_{first}_{second}")
