@@ -14,7 +14,6 @@ HEIGHT = 7560
 RAIL = 220  # half the rail width
 TRACK = 3780
 M1_SPACE = 180  # M1.b
-GRID = 5
 
 
 class Case:
