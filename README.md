@@ -10,14 +10,14 @@ On a fresh machine two commands do all the set-up and the work:
 
 ```
 make        # draw the cells, extract them, characterise them and build every view under build/
-make test   # pytest, then signoff run on what make built
+make test   # pytest, the adiabatic decks, then signoff run on what make built
 ```
 
 `make` and `make test` expect a Python 3.11 virtual environment in `.venv` with the packages of pyproject.toml. `.ci/run` creates it (`python3 -m venv .venv && .venv/bin/pip install -e .`), then runs both commands and prints the open items and the time of each stage.
 
 `make` runs `signoff extract` for the netlists in build/extracted and our own characteriser for the Liberty files in build/lib (doc/characterisation.rst), then writes the LEF and the Verilog, whose delays come from the typical Liberty.
 
-Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make pictures` draws the cells' plan views into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
+Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make decks` runs the rails and bulks decks on every cell between two taps and on the kit's cells (doc/decks.rst), `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make pictures` draws the cells' plan views into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
 
 ## Sign-off
 
@@ -41,6 +41,7 @@ The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROA
 | spice/ | schematics, written apart from the layout |
 | lef/, lib/, verilog/ | committed views, generated |
 | benches/ | ngspice benches run by signoff |
+| decks/, pulse_rails/decks/ | the adiabatic rule decks (KLayout) and their runner |
 | signoff/ | sign-off configuration, locked limits copy, open items |
 | tests/ | pytest suites, with cases/ (our own inputs) and faults/ (deliberate-bug patches) |
 | doc/ | template, design review, reports |
