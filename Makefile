@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 BLOCK_GDS ?= build/block/block.gds
 
-.PHONY: all gds extract lib views pictures update-views rules sizing pfal-sizing fourphase-load decks decks-block kit-decks-report test pytest signoff pending clean
+.PHONY: all gds extract lib views block pictures update-views rules sizing pfal-sizing fourphase-load decks decks-block kit-decks-report test pytest signoff pending clean
 
-all: gds lib views
+all: gds lib views block
 
 gds:
 	$(PYTHON) -m pulse_rails.layout.library --out build/gds
@@ -26,9 +26,14 @@ views: gds lib
 	$(PYTHON) -m pulse_rails.views.lef --gds build/gds --out build/lef/pulse_rails.lef
 	$(PYTHON) -m pulse_rails.views.verilog --lib build/lib --out build/verilog/pulse_rails.v
 
-# plan views of the logic cells for the documents, drawn by KLayout into doc/pictures
-pictures: gds
+# The datapath placed and routed with every row cell, in build/block; prints its figures and times.
+block: gds views
+	$(PYTHON) -m pulse_rails.block.flow
+
+# plan views of the logic cells and the block for the documents, drawn by KLayout into doc/pictures
+pictures: gds block
 	$(PYTHON) -m pulse_rails.views.pictures
+	$(PYTHON) -m pulse_rails.views.pictures --block build/block/block.gds
 
 update-views: views
 	cp build/lef/pulse_rails.lef lef/pulse_rails.lef

@@ -30,13 +30,26 @@ STYLE = {
     layers.BOUNDARY: (0x000000, 1, 1),
 }
 
+# The block is drawn small, with the cell outlines, wells, diffusion and the five metals.
+BLOCK_PIXELS_PER_UM = 8
+BLOCK_STYLE = {
+    layers.NWELL: (0xc8c8c8, 1, 1),
+    layers.ACTIV: (0x00b000, 0, 1),
+    layers.METAL1: (0x0000ff, 0, 1),
+    layers.METAL2: (0xa0a000, 0, 1),
+    layers.METAL3: (0xff9900, 0, 1),
+    layers.METAL4: (0xcc00cc, 2, 1),
+    layers.METAL5: (0x00a0a0, 3, 1),
+    layers.BOUNDARY: (0x000000, 1, 1),
+}
+
 
 class PictureError(Exception):
     pass
 
 
-def draw(gds, out):
-    """One cell's GDS drawn to a PNG whose size follows the cell's."""
+def draw(gds, out, pixels_per_um=PIXELS_PER_UM, style=STYLE):
+    """A GDS drawn to a PNG whose size follows the layout's."""
     gds, out = Path(gds), Path(out)
     if not gds.is_file():
         raise PictureError(f"{gds} is missing; make gds draws it")
@@ -48,10 +61,10 @@ def draw(gds, out):
     view.clear_layers()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        style = STYLE.get((info.layer, info.datatype))
-        if style is None:
+        look = style.get((info.layer, info.datatype))
+        if look is None:
             continue
-        colour, dither, width = style
+        colour, dither, width = look
         node = lay.LayerPropertiesNode()
         node.source = f"{info.layer}/{info.datatype}@1"
         node.fill_color = node.frame_color = colour
@@ -64,7 +77,7 @@ def draw(gds, out):
 
     box = view.cellview(0).cell.bbox().to_dtype(layout.dbu)
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(out), round(box.width() * PIXELS_PER_UM), round(box.height() * PIXELS_PER_UM))
+    view.save_image(str(out), round(box.width() * pixels_per_um), round(box.height() * pixels_per_um))
     return out
 
 
@@ -73,9 +86,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: every cell with devices")
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--out", type=Path, default=OUTPUT)
+    parser.add_argument("--block", type=Path, help="a routed block's GDS, drawn whole into block.png instead of the cells")
     arguments = parser.parse_args(argv)
     names = arguments.cells or [cell.name for cell in CELLS if cell.has_logic]
     try:
+        if arguments.block:
+            print(draw(arguments.block, arguments.out / "block.png", BLOCK_PIXELS_PER_UM, BLOCK_STYLE))
+            return 0
         for name in names:
             print(draw(arguments.gds / f"{name}.gds", arguments.out / f"{name}.png"))
     except (PictureError, RuntimeError) as error:
