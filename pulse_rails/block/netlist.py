@@ -154,7 +154,7 @@ class Netlist:
 
     def gate(self, role_or_cell, name, **inputs):
         """A gate one phase after its latest input, with every other input padded to the phase before it."""
-        if role_or_cell in self.roles:
+        if isinstance(role_or_cell, str):
             cell, pins = self.roles[role_or_cell]
             inputs = {pins[key]: signal for key, signal in inputs.items()}
             rename = {key: pins[key] for key in pins if pins[key] in cell.outputs}
