@@ -78,8 +78,17 @@ def placed_figures(placed, netlist, masters):
     taps = sum(area[cell] for cell in area if masters[cell].is_tap)
     width, height = first.sites * first.step / 1000, len(rows) * Rules().row["height"] / 1000
     core = width * height
+    contents = []
+    for index, row in enumerate(rows):
+        gates_here = {}
+        for component in placed.components.values():
+            master = masters[component.cell]
+            if component.y == row.y and not (master.is_tap or master.is_fill):
+                gates_here[component.cell] = gates_here.get(component.cell, 0) + 1
+        contents.append({"row": index, "clock": f"PC{index % 4}", "orient": row.orient, "gates": dict(sorted(gates_here.items()))})
     return {
         "cells": dict(sorted(counts.items())),
+        "row_gates": contents,
         "gates": len(netlist.gates),
         "rows": len(rows),
         "sites": first.sites,

@@ -15,9 +15,9 @@ make test   # pytest, the adiabatic decks, then signoff run on what make built
 
 `make` and `make test` expect a Python 3.11 virtual environment in `.venv` with the packages of pyproject.toml. `.ci/run` creates it (`python3 -m venv .venv && .venv/bin/pip install -e .`), then runs both commands and prints the open items and the time of each stage.
 
-`make` runs `signoff extract` for the netlists in build/extracted and our own characteriser for the Liberty files in build/lib (doc/characterisation.rst), then writes the LEF and the Verilog, whose delays come from the typical Liberty.
+`make` runs `signoff extract` for the netlists in build/extracted and our own characteriser for the Liberty files in build/lib (doc/characterisation.rst), then writes the LEF and the Verilog, whose delays come from the typical Liberty. Last it builds the block (`make block`), a small datapath with every row cell that is placed by our own script, routed by OpenROAD and streamed by KLayout into build/block, and prints its figures and the time of each step (doc/block.rst).
 
-Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make decks` runs the rails and bulks decks on every cell between two taps and on the kit's cells (doc/decks.rst), `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make pictures` draws the cells' plan views into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
+Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make decks` runs the rails and bulks decks on every cell between two taps and on the kit's cells (doc/decks.rst), `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make pictures` draws the cells' plan views and the block into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
 
 ## Sign-off
 
@@ -38,6 +38,8 @@ The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROA
 | pulse_rails/views/ | LEF and Verilog writers |
 | pulse_rails/characterise/ | our own ngspice characteriser, Liberty writer and budget |
 | pulse_rails/benches/ | four-phase and static-flip benches, run by signoff as commands |
+| pulse_rails/block/ | the block's netlist generator, placement and its check, flow and GDS stream |
+| block/ | OpenROAD scripts of the block's floorplan, power grid and routing |
 | spice/ | schematics, written apart from the layout |
 | lef/, lib/, verilog/ | committed views, generated |
 | benches/ | ngspice benches run by signoff |
