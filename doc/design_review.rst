@@ -125,17 +125,21 @@ lands, and the last column names the part that will build it.
        moved gate's Metal3 pin joins another phase's track while the
        database keeps the old net. The routed LVS then shorts PC0 to PC1 and
        the phases deck reports the planted wrong-phase fault, made by the
-       flow itself. This is the reviewers' OpenROAD run. The project has no
-       block yet.
+       flow itself. This is the reviewers' OpenROAD run.
      - high
      - Our placement script places pr_tap_1 first, at both row ends and at
        the template's pitch, and reserves those sites. It then puts each
        gate on legal sites of a row of its own phase and never moves a gate
        between rows. Before routing it asserts that every gate's row
        carries the gate's phase and that check_placement is clean.
-     - The placement assertion, with a test that moves one gate by one row
-       and must fail, and sign-off's routed check on the block. Built by the
-       placement script of the block (pending).
+     - The placement check that the block flow runs before routing
+       (doc/block.rst). Its tests in tests/test_block.py move one gate one
+       row up and one row down, in rows written by the test and in
+       OpenROAD's placement of the block, and put a gate's PC pin on another
+       row's net in the database, and each must fail. The fault
+       ``gate_one_row_up`` plants a gate one row up in a copy of the
+       placement script, which check_placement lets through and our check
+       refuses. Sign-off's routed check passes on the block.
    * - R6
      - LU.a and LU.b are both 20 um. OpenROAD's tapcell places the first tap
        at its offset and staggers alternate rows at twice the distance, so
@@ -149,8 +153,12 @@ lands, and the last column names the part that will build it.
        template, section "Tap pitch"). Our placement script places them
        (R5).
      - The routed block through the kit's DRC with the latch-up rules
-       switched on, and a gdstk case with one tap taken out of a row three
-       LU.b long, which must fail. Both come with the block (pending).
+       switched on, which finds no violation. The placement check's tests
+       pass taps 81 sites apart and fail them 82 sites apart, and fail a row
+       without a tap at either end. The fault ``taps_past_latchup_reach``
+       doubles the pitch in a copy, which our own check lets through, and
+       the kit's LU.a and LU.b rules fail in the routed check. That fault
+       stands in for the planned gdstk case with one tap taken out.
    * - R7
      - An output net of a cell is about 1 fF, so 5% is 0.05 fF, roughly half
        a micron of Metal2. In the block the router takes Y and Y_N of MUX2
@@ -301,7 +309,8 @@ layout parasitics, so the extracted cells will be somewhat worse.
      - medium
      - Not fixed yet. The four-phase load study will measure each input's
        charge with PC at 0 V, and the cell table will state the fan-out
-       that the load limit allows. The block will buffer the select line.
+       that the load limit allows. The block gives its select line one
+       inverter for every two MUX2 (doc/block.rst).
      - A pending row until the study measures it.
    * - T4
      - The static_flip_settle row limits an unloaded settle to 10 ns, but
