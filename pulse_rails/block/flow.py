@@ -25,6 +25,7 @@ GDS = ROOT / "build" / "gds"
 THREADS = 2
 MINUTES = 10
 SUPPLIES = ("VDD", "VSS", "PC0", "PC1", "PC2", "PC3")
+PRODUCTS = ("placement.tcl", "placed.odb", "placed.def", "block.odb", "block.def", "block.gds", "figures.json")
 
 
 class FlowError(Exception):
@@ -103,6 +104,9 @@ def placed_figures(placed, netlist, masters):
 
 def run(build=OUTPUT, lef=LEF, gds=GDS):
     build.mkdir(parents=True, exist_ok=True)
+    # A failed run must not leave an older block for sign-off to judge.
+    for name in PRODUCTS:
+        (build / name).unlink(missing_ok=True)
     times = {}
 
     start = time.monotonic()
