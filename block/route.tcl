@@ -11,18 +11,18 @@ set_voltage_domain -name CORE -power VDD -ground VSS -secondary_power {PC0 PC1 P
 define_pdn_grid -name block -voltage_domains CORE -pins {Metal4 Metal5}
 add_pdn_ring -grid block -layers {Metal4 Metal5} -widths $block_ring_width -spacings $block_ring_spacing \
   -core_offsets $block_ring_core_offset
-add_pdn_stripe -grid block -layer Metal1 -width 0.44 -followpins -extend_to_core_ring -nets {VDD VSS}
-set row_height 7.56
-for {set phase 0} {$phase < 4} {incr phase} {
-  if {$phase >= $block_rows} { break }
-  add_pdn_stripe -grid block -layer Metal3 -width 0.5 -pitch [expr {4 * $row_height}] \
-    -offset [expr {$phase * $row_height + $row_height / 2}] -nets PC$phase -extend_to_core_ring
+add_pdn_stripe -grid block -layer Metal1 -width $block_rail_width -followpins -extend_to_core_ring -nets {VDD VSS}
+# The offset is the stripe's centre from the core's bottom edge.
+for {set phase 0} {$phase < $block_phases && $phase < $block_rows} {incr phase} {
+  add_pdn_stripe -grid block -layer Metal3 -width $block_pc_track_width -pitch [expr {$block_phases * $block_row_height}] \
+    -offset [expr {$phase * $block_row_height + $block_pc_track_y}] -nets PC$phase -extend_to_core_ring
 }
 add_pdn_connect -grid block -layers {Metal1 Metal4}
 add_pdn_connect -grid block -layers {Metal3 Metal4}
 add_pdn_connect -grid block -layers {Metal4 Metal5}
 pdngen
 
+# Each net must reach every pin from the ring.
 foreach net {VDD VSS PC0 PC1 PC2 PC3} {
   check_power_grid -net $net
 }

@@ -277,10 +277,12 @@ def use_every_fill(placement, fills, site_width):
                 break
 
 
-def tcl(placement, top):
+def tcl(placement, top, rules=None):
     """The floorplan's numbers and a procedure that places every instance and pin in OpenROAD."""
     def um(nm):
         return f"{nm / 1000:g}"
+
+    row = (rules or Rules()).row
 
     width, height = placement.die
     core_x, core_y = placement.core_origin
@@ -292,6 +294,11 @@ def tcl(placement, top):
         f"set block_core {{{' '.join(um(value) for value in core)}}}",
         f"set block_rows {placement.rows}",
         f"set block_sites {placement.sites}",
+        f"set block_phases {PHASES}",
+        f"set block_row_height {um(placement.row_height)}",
+        f"set block_rail_width {um(row['rail_width'])}",
+        f"set block_pc_track_y {um(row['pc_track_y'])}",
+        f"set block_pc_track_width {um(row['pc_track_width'])}",
         f"set block_ring_width {RING['width']}",
         f"set block_ring_spacing {RING['spacing']}",
         f"set block_ring_core_offset {RING['core_offset']}",
