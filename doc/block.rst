@@ -6,8 +6,10 @@ library, so that sign-off's routed check sees each cell placed, routed and
 tied to the wells in a real layout. It adds the 4-bit word A to the word that
 a MUX2 picks from B and C, with a carry in, and gives the sum S and the carry
 out CO. ``make block`` builds it from source into build/block on every run of
-``make``, and the routed entry of signoff/pulse_rails.toml reads its database
-and GDS.
+``make`` (``python -m pulse_rails.block.flow``), and the routed entry of
+signoff/pulse_rails.toml reads its database and GDS. Each step also runs on
+its own as ``python -m pulse_rails.block.STEP``, with STEP one of netlist,
+place, check and stream.
 
 .. image:: pictures/block.png
 

@@ -40,7 +40,10 @@ def stream(def_file, lef, gds_folder, out):
     config.read_lef_with_def = False
     config.dbu = 0.001
     layout = db.Layout()
-    layout.read(str(def_file), options)
+    try:
+        layout.read(str(def_file), options)
+    except RuntimeError as error:
+        raise StreamError(f"KLayout cannot read {def_file}: {error}") from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise StreamError(f"{def_file} gives {len(tops)} top cells")
