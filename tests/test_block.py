@@ -227,6 +227,27 @@ def test_gate_moved_by_one_site_leaves_a_gap_and_an_overlap(tmp_path):
         [f"{next(name for name, _, site in rows[2] if site == 26)} overlaps its left neighbour in row ROW_2 at site 26"]
 
 
+def judge_text(text, gates, tmp_path):
+    path = tmp_path / "placed.def"
+    path.write_text(text)
+    return check.check(check.read_def(path), Netlist("case", [], [], list(gates)), read_lef(LEF))
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda text: re.sub(r"(- g pr_2n2n2p_inv_1 \+ FIXED \( )(\d+)", lambda found: f"{found[1]}{int(found[2]) + 240}", text),
+     "g at x = 23280 nm is not on the sites of row ROW_2"),
+    (lambda text: text.replace("( 23040 30240 ) N ;", "( 23040 30240 ) FS ;"), "g is FS in row ROW_2, which is N"),
+    (lambda text: text.replace("ROW ROW_1 PulseSite 13440 22680 FS", "ROW ROW_1 PulseSite 13440 22680 N"),
+     "row ROW_1 is N, but rows flip alternately from N"),
+    (lambda text: text.replace("- g pr_2n2n2p_inv_1", "- h pr_2n2n2p_inv_1").replace("( g PC )", "( h PC )"),
+     "g of the netlist is not placed"),
+    (lambda text: text.replace("- g pr_2n2n2p_inv_1", "- g pr_nokit_inv_1"), "g is a pr_nokit_inv_1, which the LEF does not hold"),
+], ids=["off_site", "wrong_orientation", "row_not_flipped", "gate_missing", "unknown_cell"])
+def test_placement_off_the_rows_fails(tmp_path, damage, says):
+    rows, sites = gate_rows(2)
+    assert says in judge_text(damage(rows_case.def_text(rows, sites)), [INVERTER], tmp_path)
+
+
 @pytest.mark.parametrize("damage, says", [
     (lambda text: text.replace("END DESIGN\n", ""), "cut off"),
     (lambda text: re.sub(r"COMPONENTS (\d+)", lambda found: f"COMPONENTS {int(found[1]) + 1}", text, count=1), "announces"),
