@@ -40,25 +40,26 @@ soon as it is in the list.
    * - operand0 to operand3
      - MUX2
      - SEL ? C : B
-   * - propagate, sum and carry of each bit
-     - MUX2
-     - p = A ^ operand, S = p ^ carry in, carry out = p ? carry in : A
    * - add0 to add3
      - full adder
-     - replaces the three MUX2 of each bit once a full adder is in the list
+     - S and the carry out of A, the operand and the carry in
+   * - propagate, sum and carry of each bit
+     - MUX2
+     - p = A ^ operand, S = p ^ carry in, carry out = p ? carry in : A,
+       in place of add0 to add3 when the list holds no full adder
    * - pad_*
      - inverter
      - one phase of delay (see below)
 
 The select line feeds one MUX2 S pin a bit, and four of them are more than
 an inverter may drive in four-phase operation (review T3). The generator
-therefore gives SEL one inverter for every two bits. Until the full adder is
-drawn, each bit's full adder is built from three MUX2. A dual-rail signal is
-inverted by crossing its rails, so XOR and the majority each take one MUX2.
-Any other logic cell in the list is driven from the input words and given
-output ports of its own, so that it is placed and routed with the rest.
-``netlist.simulate`` evaluates the netlist in static mode, and a test checks
-the sum for every input of a 3-bit block.
+therefore gives SEL one inverter for every two bits. Without a full adder
+in the cell list, each bit's adder would be built from three MUX2. A
+dual-rail signal is inverted by crossing its rails, so XOR and the majority
+each take one MUX2. Any other logic cell in the list is driven from the input
+words and given output ports of its own, so that it is placed and routed with
+the rest. ``netlist.simulate`` evaluates the netlist in static mode, and a
+test checks the sum for every input of a 3-bit block in both forms.
 
 Phases
 ------
@@ -89,7 +90,7 @@ which the phases deck will read.
      - PC3
      - bottom, Metal2
    * - S0 to S3, CO
-     - PC2
+     - PC1
      - top, Metal2
    * - PC0 to PC3, VDD, VSS
      -
@@ -163,18 +164,18 @@ same lines. The utilisation counts gates and taps over the core area.
    * - figure
      - value
    * - cells
-     - 43 pr_2n2n2p_inv_1, 16 pr_pfal_mux2_1, 21 pr_tap_1, 121 pr_fill_4,
-       24 pr_fill_2, 26 pr_fill_1
+     - 4 pr_2n2n2p_fa_1, 4 pr_pfal_mux2_1, 38 pr_2n2n2p_inv_1, 18 pr_tap_1,
+       101 pr_fill_4, 27 pr_fill_2, 18 pr_fill_1
    * - rows
-     - 7 of 150 sites
+     - 6 of 150 sites
    * - core
-     - 72 x 52.92 um, 3810.24 um2
+     - 72 x 45.36 um, 3265.92 um2
    * - utilisation
-     - 46.9%
+     - 47.1%
    * - wire length
-     - 2065 um, with 464 vias
+     - 1808 um, with 334 vias
    * - place, route and stream time
-     - 0.3 s, 3.5 s and under 0.1 s
+     - 0.2 s, 6.3 s and under 0.1 s
 
 .. list-table:: Gates by row
    :header-rows: 1
@@ -191,26 +192,23 @@ same lines. The utilisation counts gates and taps over the core area.
      - 4 MUX2, 5 inverters
    * - 2
      - PC2
-     - 4 MUX2, 5 inverters
+     - add0, 6 inverters
    * - 3
      - PC3
-     - 2 MUX2, 6 inverters
+     - add1, 5 inverters
    * - 4
      - PC0
-     - 2 MUX2, 5 inverters
+     - add2, 4 inverters
    * - 5
      - PC1
-     - 2 MUX2, 4 inverters
-   * - 6
-     - PC2
-     - 2 MUX2, 3 inverters
+     - add3, 3 inverters
 
 Sign-off
 --------
 
 ``signoff run signoff/pulse_rails.toml`` passes the routed check on the
 block. The block's GDS holds every row cell as now drawn, the kit's KLayout
-deck finds no violation with the latch-up rules on, and LVS matches all 450
+deck finds no violation with the latch-up rules on, and LVS matches all 412
 devices, with every PMOS body on VDD and every NMOS body on VSS through the
 taps. The check leaves out timing, antennas and density.
 
