@@ -60,7 +60,7 @@ decks: gds
 	$(PYTHON) -m pulse_rails.decks library
 	$(PYTHON) -m pulse_rails.decks kit --check doc/reports/kit_decks.md
 
-# the same decks on the routed block, which must have been built
+# the same decks on the routed block, which make builds
 decks-block:
 	$(PYTHON) -m pulse_rails.decks rails $(BLOCK_GDS)
 	$(PYTHON) -m pulse_rails.decks bulks $(BLOCK_GDS)
@@ -73,7 +73,7 @@ kit-decks-report:
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; \
 	echo "== stage 'pytest' took $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(MAKE) --no-print-directory decks; status=$$?; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory decks decks-block; status=$$?; \
 	echo "== stage 'decks' took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "== stage 'signoff run' took $$(( $$(date +%s) - start )) s"; exit $$status
