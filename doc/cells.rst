@@ -283,7 +283,7 @@ The full adder is two 2N-2N2P gates on one PC, the sum and the carry of the thes
    * - XP1 to XP4
      - latch PMOS of S and CO, sources on PC, bulks on VDD
      - S, S_N, CO, CO_N
-     - 0.15/0.13
+     - 0.30/0.13
    * - XN1 to XN4
      - latch NMOS of S and CO
      - S, S_N, CO, CO_N
@@ -291,21 +291,21 @@ The full adder is two 2N-2N2P gates on one PC, the sum and the carry of the thes
    * - XN5 to XN12
      - tree on S, to VSS when A ^ B ^ CI is 0
      - A, A_N, B, B_N, CI, CI_N
-     - 0.30/0.13
+     - 0.50/0.13
    * - XN13 to XN20
      - tree on S_N, to VSS when A ^ B ^ CI is 1
      - A, A_N, B, B_N, CI, CI_N
-     - 0.30/0.13
+     - 0.50/0.13
    * - XN21 to XN25
      - tree on CO_N, A.B + CI.(A + B)
      - A, B, CI
-     - 0.30/0.13
+     - 0.50/0.13
    * - XN26 to XN30
      - tree on CO, the same of the complements
      - A_N, B_N, CI_N
-     - 0.30/0.13
+     - 0.50/0.13
 
-The sum latch stands at the left end of the cell and the carry latch at the right end. Each is drawn like the inverter's latch, with the NMOS at the bottom, the PMOS on top on the same poly and the PC stack between them, but its Activ narrows to 0.15 um under the gates and its contacts keep Gat.d from them. The tree on S lies in a row from 3.97 to 4.27 um and the tree on S_N in a row from 1.10 to 1.40 um, and each of their eight poly lines is a gate in both rows. The carry trees lie on the right, where the A and B devices of each carry output's A.B path stand over the A and B devices of its CI branch on shared poly lines. Every input gate is contacted on one of six Metal1 rails above the trees, from 5.215 to 7.04 um, and the input pins are pads on these rails.
+The sum latch stands at the left end of the cell and the carry latch at the right end. Each is drawn like the inverter's latch, with the NMOS at the bottom, the PMOS on top on the same poly and the PC stack between them, but its NMOS Activ narrows to 0.15 um under the gates and its contacts keep Gat.d from them. The tree on S lies in a row from 3.81 to 4.31 um and the tree on S_N in a row from 1.00 to 1.50 um, and each of their eight poly lines is a gate in both rows. The carry trees lie on the right, where the A and B devices of each carry output's A.B path stand over the A and B devices of its CI branch on shared poly lines. Every input gate is contacted on one of six Metal1 rails above the trees, from 5.215 to 7.04 um, and the input pins are pads on these rails.
 
 A sum tree whose output must reach its latch and whose VSS must reach the rail cannot be wired in one layer. Each sum tree therefore has wiring on both sides of its row, and one Metal1 line of each crosses a device of its own tree, whose contacts stand 0.68 um apart for it. Each latch takes the rail on its far side through a poly stub under the near one.
 
@@ -320,22 +320,22 @@ The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan 
      - capacitance, slow (fF)
    * - A, A_N
      - input
-     - 4.742, 4.790
-     - 4.647, 4.715
+     - 5.747, 5.684
+     - 5.593, 5.563
    * - B, B_N
      - input
-     - 6.856, 7.615
-     - 6.741, 7.507
+     - 8.196, 8.935
+     - 8.014, 8.764
    * - CI, CI_N
      - input
-     - 4.056, 5.053
-     - 3.999, 5.021
+     - 4.690, 5.553
+     - 4.347, 5.721
    * - S, S_N
-     - output, at most 50 fF in static mode, 7.51 fF in four-phase operation
+     - output, at most 50 fF in static mode, 15.2 fF in four-phase operation
      -
      -
    * - CO, CO_N
-     - output, at most 50 fF in static mode, 7.51 fF in four-phase operation
+     - output, at most 50 fF in static mode, 15.2 fF in four-phase operation
      -
      -
    * - PC
@@ -343,7 +343,7 @@ The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan 
      -
      -
 
-The static-mode limits are the typical Liberty's ``max_capacitance``, and the four-phase limit is the slow corner's row of doc/reports/fourphase_load.md (``python -m pulse_rails.study.fourphase_load --cell pr_2n2n2p_inv_1 --cell pr_2n2n2p_fa_1 --jobs 2``).
+The static-mode limits are the typical Liberty's ``max_capacitance``, and the four-phase limit is the slow corner's row of doc/reports/fourphase_load.md (``make fourphase-load``).
 
 .. list-table:: Results of pr_2n2n2p_fa_1
    :header-rows: 1
@@ -353,27 +353,27 @@ The static-mode limits are the typical Liberty's ``max_capacitance``, and the fo
      - slow
      - source
    * - delay from A to S, rise and fall (ns)
-     - 4.616, 3.594
-     - 5.317, 3.390
+     - 1.179, 0.612
+     - 2.039, 1.019
      - committed Liberty, 0.5 ns input slew and 10 fF
    * - delay from A to CO, rise and fall (ns)
-     - 1.088, 0.571
-     - 1.732, 0.761
+     - 0.765, 0.419
+     - 1.133, 0.529
      - committed Liberty, 0.5 ns input slew and 10 fF
    * - longest static flip (ns)
-     - 2.002
-     - 2.296
-     - static-flip bench, from A B CI = 000 to 111
+     - 0.805
+     - 1.162
+     - static-flip bench
    * - four-phase samples that disagree with the model
      - 0 of 520
-     - 130 of 520
+     - 0 of 520
      - four-phase bench, 10 fF on each output rail
    * - worst four-phase margin (mV)
-     - 61.9
-     - -12.2
+     - 71.2
+     - 22.8
      - four-phase bench, 10 fF on each output rail
 
-The bench figures are those of ``.venv/bin/python -m pulse_rails.benches.static_flip --cell pr_2n2n2p_fa_1 --corner CORNER`` and ``.venv/bin/python -m pulse_rails.benches.fourphase --cell pr_2n2n2p_fa_1 --corner CORNER`` on the extracted netlist, which ``signoff run`` repeats. Note that the sum output is slow in static mode. Its three-high tree pulls the output down against a latch PMOS that is fully on, so most of the delay passes before the output moves, and the output's rising transition at the same point is 0.455 ns at the typical corner. At the slow corner every recover sample disagrees, because the high rail of both outputs stays at 0.552 V after recover, above VDD/2 (0.540 V). This is finding T2 of the third review (doc/design_review.rst), now on the drawn cell, and it stands in signoff/pending.
+The bench figures are those of ``.venv/bin/python -m pulse_rails.benches.static_flip --cell pr_2n2n2p_fa_1 --corner CORNER`` and ``.venv/bin/python -m pulse_rails.benches.fourphase --cell pr_2n2n2p_fa_1 --corner CORNER`` on the extracted netlist, which ``signoff run`` repeats. The adder was first drawn with 0.30 um trees and 0.15 um latch PMOS, as planned. It then left 0.552 V on both outputs after recover at the slow corner, above VDD/2 (0.540 V), and 130 of its 520 four-phase samples disagreed (finding T2 of the third review). The latch PMOS is now 0.30 um wide, which returns the charge in time, and the trees 0.50 um, which the three-high stack needs to flip that latch with PC held at VDD. The wider trees also made the sum's static-mode delay four times shorter, at about 20% more input capacitance.
 
 Yosys maps a one-bit full adder (``assign {co, s} = a + b + ci``) onto two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1 of the kit, with ``read_verilog``, ``synth``, ``abc -liberty`` and ``stat -liberty`` on the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The kit's input loads below are the ``capacitance`` of the pins that each input drives in that mapping, from the same Liberty. Our loads are those of both rails of a pair at the typical corner, since the two rails switch together.
 
@@ -387,16 +387,16 @@ Yosys maps a one-bit full adder (``assign {co, s} = a + b + ci``) onto two sg13g
      - 101.61
      - 50.80
    * - load on A (fF)
-     - 9.53
+     - 11.43
      - 8.29 (xor2 A, and2 A)
    * - load on B (fF)
-     - 14.47
+     - 17.13
      - 8.46 (a21o A1, xor2 A)
    * - load on CI (fF)
-     - 9.11
+     - 10.24
      - 7.67 (and2 B, xor2 B)
 
-The adder takes twice the area of the kit's mapping, and its B pair loads its driver 1.7 times as much, because each B rail drives six gates, against four for each A rail and three for each CI rail.
+The adder takes twice the area of the kit's mapping, and its B pair loads its driver twice as much, because each B rail drives six gates, against four for each A rail and three for each CI rail.
 
 Cells not drawn yet
 -------------------

@@ -292,14 +292,13 @@ layout parasitics, so the extracted cells will be somewhat worse.
        with 10 fF a rail leaves 0.5458 V after recover against 0.540 V, so
        every recover sample disagrees. It passes at 8 fF and at typical.
      - high
-     - Not fixed yet. The drawn adder keeps 0.552 V on both outputs after
-       recover at slow with 10 fF, and 130 of its 520 samples disagree. Its
-       largest passing load there is 7.51 fF. A wider latch PMOS recovers
-       better, and the static flip then needs wider stacks (0.5 um against a
-       0.30/0.13 latch in the sizing study).
-     - The four-phase bench on the extracted pr_2n2n2p_fa_1, whose failure
-       stands in signoff/pending, and its load limit from ``make
-       fourphase-load``.
+     - Fixed. The adder as first drawn kept 0.552 V on both outputs and
+       disagreed in 130 of 520 samples. Its latch PMOS is now 0.30/0.13 um and
+       its trees 0.50/0.13 um, the size at which the sizing study found the
+       three-high stack flips that latch. The extracted adder agrees at both
+       corners (22.8 mV at slow) and flips in 1.16 ns at slow.
+     - The four-phase and static-flip benches on the extracted
+       pr_2n2n2p_fa_1, and its load limit from ``make fourphase-load``.
    * - T3
      - Liberty input capacitance is taken with PC at VDD, but in four-phase
        operation an input rises while its cell's PC is at 0 V. The MUX2's

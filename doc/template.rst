@@ -325,8 +325,9 @@ when the output must be 0. The sum trees are three high, with CI next to the
 output, B in the middle and A next to VSS, and the two B branches of each
 tree share their lower nodes as in the thesis (n3 and n4 under S, n7 and n8
 under S_N). The tree on CO_N is A.B + CI.(A + B), that is maj(A, B, CI), and
-the tree on CO is the same function of the complements. All tree devices are
-0.30/0.13 um and the latch devices 0.15/0.13 um.
+the tree on CO is the same function of the complements. The plan had tree
+devices of 0.30/0.13 um and latch devices of 0.15/0.13 um. The drawn adder has
+0.50 um trees and 0.30 um latch PMOS (see "Static-flip sizing").
 
 At 0.30 um two rows of devices fit in the NMOS zone, an upper row at the top
 of the zone and a lower row at its bottom, with the lower row's gate contacts
@@ -419,9 +420,9 @@ input edges and the levels read 20 ns later.
      - PMOS and NMOS 0.30/0.13
      - 0.15 um
    * - 2N-2N2P, three high (full adder)
-     - 0.30/0.13
-     - PMOS and NMOS 0.15/0.13
-     - 0.30 um (0.50 um against a 0.30/0.13 latch)
+     - 0.50/0.13
+     - PMOS 0.30/0.13, NMOS 0.15/0.13
+     - 0.30 um against a 0.15/0.13 latch, 0.50 um against this one
    * - ECRL
      - 0.30/0.13
      - PMOS 0.30/0.13
@@ -458,7 +459,14 @@ disagreements that flips at both corners: trees 3.0/0.13 um, latch NMOS
 the typical corner and 8.2 ns at the slow one, agrees in four-phase
 operation at the typical corner and disagrees in 15 samples at the slow one.
 A wider latch PMOS (0.40 um) no longer flips at the slow corner with 3 um
-trees, and wider trees do not fit the NMOS zone as one finger. The study ran every variant's smallest flipping width and
+trees, and wider trees do not fit the NMOS zone as one finger.
+
+The full adder met the same limit with its 0.15/0.13 um latch PMOS, which
+left 0.552 V on both outputs after recover at the slow corner with 10 fF.
+2N-2N2P trees pull down to VSS, so they can win against a stronger PMOS by
+growing. With a 0.30/0.13 um latch PMOS and 0.50 um trees the extracted adder
+agrees with its model in four-phase operation at both corners (22.8 mV at the
+slow one) and flips in 1.16 ns at the slow corner (doc/cells.rst). The study ran every variant's smallest flipping width and
 the width below it again with 5 ns input edges, and none of the 56 points
 changed its outcome, so 1 ns edges do not flip a latch that slow edges would
 not.

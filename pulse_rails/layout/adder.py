@@ -7,13 +7,21 @@ from .draw import LayoutError, snap_down
 from .kit import Kit
 from .row import check_zones, edges, frame, side_margin, site_count
 
+# Device widths in nm. A 0.30 um latch PMOS returns its charge fast enough to leave
+# both rails below VDD/2 after recover at the slow corner, and the three-high trees
+# then need 0.5 um to flip it with PC held at VDD (doc/template.rst).
+TREE_WIDTH = 500
+LATCH_PMOS_WIDTH = 300
+
 
 @dataclass(frozen=True)
 class Geometry:
     """Pitches and heights in nm that the adder takes from the rules."""
 
     diffusion: int
+    tree: int
     latch_width: int
+    latch_p_width: int
     pitch: int
     crossing_pitch: int
     break_pitch: int
@@ -28,7 +36,9 @@ def geometry(kit):
     reach = kit.contact // 2 + kit.endcap
     return Geometry(
         diffusion=kit.diffusion_width,
+        tree=max(TREE_WIDTH, kit.diffusion_width),
         latch_width=r["Act.a"],
+        latch_p_width=max(LATCH_PMOS_WIDTH, r["Act.a"]),
         pitch=kit.gate_pitch,
         # an M1 line crosses a device between its two contacts
         crossing_pitch=2 * (kit.line + r["M1.b"]),
@@ -55,13 +65,19 @@ class Wiring:
                              max(x0, x1) + self.half, max(y0, y1) + self.half)
 
 
-def strip(kit, canvas, y_bottom, contacts, contacted=None):
-    """NMOS strip of tree width from the first to the last contact; contacted picks the contacts drawn."""
-    half = kit.diffusion_width // 2
+def strip(kit, canvas, y_bottom, height, contacts, contacted=None, contact_y=None):
+    """NMOS strip from the first to the last contact; contacted picks the contacts drawn.
+
+    The contacts sit in the middle of the strip unless contact_y puts them lower, where
+    a row's wiring lands on them.
+    """
     reach = kit.contact // 2 + kit.r["Cnt.c"]
-    canvas.rect(layers.ACTIV, contacts[0] - reach, y_bottom, contacts[-1] + reach, y_bottom + kit.diffusion_width)
+    y = y_bottom + height // 2 if contact_y is None else contact_y
+    if y - reach < y_bottom or y + reach > y_bottom + height:
+        raise LayoutError(f"{canvas.name}: a contact at {y} nm leaves the strip from {y_bottom} to {y_bottom + height} nm")
+    canvas.rect(layers.ACTIV, contacts[0] - reach, y_bottom, contacts[-1] + reach, y_bottom + height)
     for x in contacts if contacted is None else contacted:
-        kit.diffusion_contact(canvas, x, y_bottom + half)
+        kit.diffusion_contact(canvas, x, y)
 
 
 def landing(kit, canvas, x, y):
@@ -106,11 +122,11 @@ def full_adder(r, name):
     rails = [row["height"] - rail_half - r["M1.e"] - line // 2 - k * g.rail_pitch for k in range(6)][::-1]
     top_second = rails[0] - g.rail_pitch
     top_first = top_second - g.track
-    upper_mid = min(top_first - clear - g.pad_reach, edge.nmos_top - g.diffusion // 2)
+    upper_mid = min(top_first - clear - g.pad_reach, edge.nmos_top - g.tree // 2)
     below_second = rail_half + r["M1.e"] + line // 2
     below_first = below_second + g.track
     lower_mid = below_first + line // 2 + r["M1.b"] + g.pad_reach
-    lower_bottom = lower_mid - g.diffusion // 2
+    lower_bottom = lower_mid - g.tree // 2
     gap_low = lower_mid + g.pad_reach + clear
     gap_high = upper_mid - g.pad_reach - clear
     carry_low = n_mid + g.pad_reach + clear
@@ -169,9 +185,9 @@ def full_adder(r, name):
     for side in ("s", "c"):
         d1, g1, d2, g2, d3 = (x[f"{side}_{key}"] for key in ("d1", "g1", "d2", "g2", "d3"))
         latch_strip(kit, canvas, n_bottom, [d1, d2, d3], g.latch_width)
-        latch_strip(kit, canvas, p_bottom, [d1, d2, d3], g.latch_width)
+        latch_strip(kit, canvas, p_bottom, [d1, d2, d3], g.latch_p_width)
         for gate in (g1, g2):
-            kit.gate(canvas, gate, n_bottom - endcap, p_bottom + g.latch_width + endcap)
+            kit.gate(canvas, gate, n_bottom - endcap, p_bottom + max(g.latch_p_width, g.diffusion) + endcap)
         canvas.rect(layers.GATPOLY, g1 - r["Gat.a"] // 2, cross["g1"] - half_pad, d2 + half_pad, cross["g1"] + half_pad)
         kit.poly_contact(canvas, d2, cross["g1"])
         canvas.rect(layers.GATPOLY, d2 - half_pad, cross["g2"] - half_pad, g2 + r["Gat.a"] // 2, cross["g2"] + half_pad)
@@ -198,9 +214,9 @@ def full_adder(r, name):
     # sum trees on contacts p0 to p9
     #   upper  n3 [B_N] n2 [CI_N] S   [CI] n1 [B_N] n4 | n2 [B] n4 [A] VSS [A_N] n3 [B] n1
     #   lower  n7 [B_N] n5 [CI_N] S_N [CI] n6 [B_N] n8 | n6 [B] n7 [A] VSS [A_N] n8 [B] n5
-    for y_bottom in (upper_mid - g.diffusion // 2, lower_bottom):
-        strip(kit, canvas, y_bottom, p[:5])
-        strip(kit, canvas, y_bottom, p[5:])
+    for y_bottom in (upper_mid - g.tree // 2, lower_bottom):
+        strip(kit, canvas, y_bottom, g.tree, p[:5])
+        strip(kit, canvas, y_bottom, g.tree, p[5:])
     cross_upper = sum_gates[7]  # VSS of the S tree crosses its last device
     cross_lower = sum_gates[0]  # S_N crosses the first device of its tree
 
@@ -226,9 +242,10 @@ def full_adder(r, name):
     #   upper  m2 [CI] CO_N [A] x [B] VSS [B_N] x [A_N] CO
     #   lower           VSS [A] m2 [B] VSS [B_N] m4 [A_N] VSS | m4 [CI_N] CO
     carry_upper = ["m2", "CO_N", None, "VSS", None, "CO"]
-    strip(kit, canvas, upper_mid - g.diffusion // 2, q[:6], contacted=[q[k] for k, net in enumerate(carry_upper) if net])
-    strip(kit, canvas, n_bottom, q[1:6])
-    strip(kit, canvas, n_bottom, q[6:])
+    strip(kit, canvas, upper_mid - g.tree // 2, g.tree, q[:6],
+          contacted=[q[k] for k, net in enumerate(carry_upper) if net])
+    strip(kit, canvas, n_bottom, g.tree, q[1:6], contact_y=n_mid)
+    strip(kit, canvas, n_bottom, g.tree, q[6:], contact_y=n_mid)
     carry_drop = q[0] - g.track
     carry_m2 = carry_low + 5 * g.track
     carry_vss = carry_m2 - g.track
@@ -250,7 +267,7 @@ def full_adder(r, name):
         kit.gate(canvas, gate, lower_bottom - endcap, rail_of[net] + half_pad)
         columns.setdefault(net, []).append(gate)
     for gate, net in carry_upper_gates.items():
-        bottom = n_bottom if gate in carry_lower_gates else upper_mid - g.diffusion // 2
+        bottom = n_bottom if gate in carry_lower_gates else upper_mid - g.tree // 2
         kit.gate(canvas, gate, bottom - endcap, rail_of[net] + half_pad)
         columns.setdefault(net, []).append(gate)
     for gate, net in carry_lower_gates.items():

@@ -10,7 +10,7 @@ Each row is a bisection of the four-phase bench (pulse_rails/benches/fourphase.p
 | pr_2n2n2p_inv_1 | slow_1p08V_125C | 16.31 | 16.70 | 0.8 | 9 |
 | pr_pfal_mux2_1 | typ_1p20V_25C | 33.92 | 34.30 | 0.7 | 9 |
 | pr_pfal_mux2_1 | slow_1p08V_125C | none | 1.00 |  | 2 |
-| pr_2n2n2p_fa_1 | typ_1p20V_25C | 30.48 | 30.86 | 0.8 | 9 |
-| pr_2n2n2p_fa_1 | slow_1p08V_125C | 7.51 | 7.89 | 1.1 | 9 |
+| pr_2n2n2p_fa_1 | typ_1p20V_25C | 35.84 | 36.22 | 0.8 | 9 |
+| pr_2n2n2p_fa_1 | slow_1p08V_125C | 15.16 | 15.55 | 1.3 | 9 |
 
 At least one cell fails even with the lightest load.
