@@ -113,13 +113,18 @@ class Extraction:
         ntap = (nactiv & nwell) - gatpoly - markers
         ptap = (pactiv & pwell) - gatpoly - markers
 
+        # Salicided Activ with no gate and no tie's well still joins whatever its
+        # contacts land on, so a strip of it can strap a power clock to a rail.
+        strap = activ - gatpoly - markers - (nsd_fet + psd_fet + ntap + ptap)
+
         # butted source and tie, as the kit joins them
         psd_ntap = (psd_fet.edges() & ntap.edges()).extended(0, 0, 1, 1, False)
         nsd_ptap = (nsd_fet.edges() & ptap.edges()).extended(0, 0, 1, 1, False)
 
         for name, region in (("nwell", nwell), ("pwell", pwell), ("ntap", ntap), ("ptap", ptap),
                              ("nsd_fet", nsd_fet), ("psd_fet", psd_fet), ("poly", gatpoly),
-                             ("psd_ntap", psd_ntap), ("nsd_ptap", nsd_ptap), ("cont", drawn(CONT))):
+                             ("psd_ntap", psd_ntap), ("nsd_ptap", nsd_ptap), ("strap", strap),
+                             ("cont", drawn(CONT))):
             self._register(name, region)
         for name, region in gates.items():
             self._register(name, region)
@@ -138,11 +143,11 @@ class Extraction:
                                             "tG": layer["poly"], "W": layer[well]})
 
         # connectivity
-        for conductor in ("nwell", "pwell", "ntap", "ptap", "nsd_fet", "psd_fet", "poly", "cont"):
+        for conductor in ("nwell", "pwell", "ntap", "ptap", "nsd_fet", "psd_fet", "strap", "poly", "cont"):
             l2n.connect(layer[conductor])
         l2n.connect(layer["pwell"], layer["ptap"])
         l2n.connect(layer["nwell"], layer["ntap"])
-        for diffusion in ("ntap", "ptap", "poly", "nsd_fet", "psd_fet"):
+        for diffusion in ("ntap", "ptap", "poly", "nsd_fet", "psd_fet", "strap"):
             l2n.connect(layer[diffusion], layer["cont"])
         l2n.connect(layer["nsd_fet"], layer["nsd_ptap"])
         l2n.connect(layer["nsd_ptap"], layer["ptap"])

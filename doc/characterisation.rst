@@ -83,13 +83,19 @@ ns from a 5 ns edge into 50 fF. The index must cover the transitions that
 the cells' outputs give, so that a driven gate is never looked up beyond its
 table. Each output's ``max_capacitance`` is the load at which its slowest
 transition reaches the top of the index (``load_limit()`` in
-pulse_rails/characterise/liberty.py). That is 31.9 fF for the MUX2's outputs at
-the slow corner and 50 fF everywhere else.
+pulse_rails/characterise/liberty.py). That is 20.8 fF for the MUX2's outputs at
+the slow corner and 50 fF everywhere else (lib/pulse_rails_slow_1p08V_125C.lib
+from ``make lib``).
 
 A pair whose other inputs can hold several states that move an output (the
 MUX2's select, for example) gets a table set for every such side state. A
-Liberty arc carries no ``when``, so each point of its tables takes the side
-state with the longest delay there, with that state's slew and energy. One
+Liberty arc carries no ``when``, so each point of its delay tables takes the
+side state with the longest delay there, with that state's energy, and each
+point of its transition tables takes the side state with the slowest edge
+there. The two need not be the same state. In the MUX2, Y after A rises at
+0.5 ns and 1 fF (typical) is latest in one state but has its slowest edge,
+16% slower, in another, and a gate that the MUX2 drives must be timed with
+that slower edge. One
 side state for the whole table is not enough. In the MUX2 the output whose
 tree has the idle data device switched on carries that device's inner node,
 so B falling with A = 1 moves Y 7% later than with A = 0, while B rising is

@@ -45,7 +45,11 @@ markers. N+ Activ in NWell is a well tie, and P+ Activ in the substrate a
 substrate tie. The substrate is the layout's extent less NWell, so it is one
 net. Source and drain connect through Cont to Metal1, and Metal1 to TopMetal2
 connect through Via1 to TopVia2. A tie that butts a source or drain joins it,
-as the kit's salicide rule does.
+as the kit's salicide rule does. Activ with no gate on it that is not a tie
+(N+ in the substrate, P+ in NWell) is still a salicided conductor, so its
+contacts join whatever they land on. The fourth review found a power clock
+strapped to VSS that way which the deck had passed; the ``diffusion_strap``
+cases now cover N+ and P+ strips to the rail and to a signal pad.
 
 Labels are read from the kit's label datatype 25 of each metal (8/25 for
 Metal1, 30/25 for Metal3). The deck probes the net under each label, so a net
@@ -59,8 +63,9 @@ The rails deck first finds every net that carries a power-clock label. It then
 takes the edges of each cell boundary in the layout, and the Metal1 of a
 supply or power-clock net that touches such an edge is a rail. A rail whose
 net carries a power-clock label is a ``rail_on_power_clock`` finding. This
-covers a strap on Metal1, a jumper through Via1 and Metal2, a tie into a well
-or substrate that a rail also ties, and any other path of conductors.
+covers a strap on Metal1, a jumper through Via1 and Metal2, a strip of Activ
+with no gate, a tie into a well or substrate that a rail also ties, and any
+other path of conductors.
 
 Metal1 of a power-clock net that is not itself a rail must keep at least M1.b
 from every rail. A piece that comes closer is a ``power_clock_at_rail``
@@ -198,6 +203,12 @@ and PC track.
      - ``rail_on_power_clock``
    * - rails
      - the same jumper landing on a signal pad M1.b above VSS
+     - pass
+   * - rails
+     - PC reaching VSS through a gateless N+ strip, and a P+ strip in NWell
+     - ``rail_on_power_clock``
+   * - rails
+     - the same strips landing on a signal pad M1.b above VSS
      - pass
    * - rails
      - a PC tie in an NWell that a VDD tie also holds

@@ -330,7 +330,8 @@ layout parasitics, so the extracted cells will be somewhat worse.
        and each output gets that top as ``max_transition``. The drawn MUX2
        is slower than 5 ns even into 1 fF at the slow corner, so the index
        got a sixth row at 50 ns (doc/characterisation.rst), and the MUX2's
-       outputs are limited to 31.9 fF there.
+       outputs are limited to 20.8 fF there (the figure first
+       written here, 31.9 fF, was stale, as the fourth review found).
      - The load-limit tests of tests/test_characterise.py, and liberty.
    * - T6
      - The budget model projects 69 ms a run for the MUX2, but its sessions
@@ -360,6 +361,86 @@ layout parasitics, so the extracted cells will be somewhat worse.
      - Not fixed yet. Those cells bring explicit single-rail ports, an
        optional PC and latch arcs with them.
      - Their pending rows.
+
+Fourth review
+-------------
+
+With the MUX2, the full adder, the routed block and the rails and bulks decks
+in place, a reviewer who had no part in them read the work and ran cases on a
+clone of it: a flat Magic extraction of the routed block with coupling, the
+extracted cells with that routing as load, sums over the extracted netlists,
+the characteriser's own session logs and gdstk cases for the decks. The
+figures below are the reviewer's runs.
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The placement orders a row by the mean position of each gate's
+       drivers, and both select inverters hang on the one SEL pin, so
+       select1 sits at x = 17.28 um while its two MUX2 sit at 46.56 and
+       59.04 um. Its Y_N runs 42 um of Metal3 beside its own Y, 12.85 fF of
+       routing in all, and with two extracted MUX2 as load the inverter
+       leaves 0.546 V after recover at slow (VDD/2 is 0.540 V). 4 of 40
+       samples disagree, worst -6.3 mV.
+     - medium
+     - Not fixed yet. Each select copy must sit beside the MUX2s that it
+       drives, and every four-phase driver of the routed block must be
+       judged with its routing against the slow load limit.
+     - Its pending row, block:fourphase_loads.
+   * - U2
+     - The extracted full adder carries 1.996 fF of wiring on S against
+       2.341 fF on S_N (17.3%), and 2.134 fF on CO against 1.965 fF on
+       CO_N (8.6%), past the 5% balance rule. CO also has 0.55 um2 of drain
+       diffusion against 0.40 um2 on CO_N.
+     - high
+     - Not fixed yet. The adder is being redrawn with mirrored sum trees
+       and carry drains.
+     - Its pending row, cell:pr_2n2n2p_fa_1_balance, and deck:balance.
+   * - U3
+     - Each point of a transition table took the slew of the side state
+       with the longest delay, so 58 of 360 MUX2 entries at typical and 18
+       at slow lay more than 5% under the slowest edge, and 6 of 720 of the
+       adder's at each corner. The worst was the MUX2's Y after A rises at
+       0.5 ns and 1 fF (typical), 2.974 ns against 3.464 ns.
+     - medium
+     - Fixed. Each point now takes the slowest edge of any side state
+       apart from the delay (``worst_points()`` in
+       pulse_rails/characterise/__main__.py). ``make lib`` raised exactly
+       those entries (at most 16.5%) and lowered none. ``max_capacitance``
+       is unchanged.
+     - The slew and delay picks in both orders in
+       tests/test_characterise.py, and arcs.
+   * - U4
+     - The rails deck passed a PC Metal1 piece joined to the VSS rail by a
+       strip of N+ Activ with no gate, because it treated Activ as a
+       conductor only beside a gate or as a tie.
+     - low
+     - Fixed. Gateless Activ that is not a tie is a conductor through its
+       contacts (doc/decks.rst).
+     - The ``diffusion_strap`` cases of tests/test_decks.py, N+ and P+, to
+       the rail and to a signal pad.
+   * - U5
+     - doc/characterisation.rst and row T5 gave the MUX2's slow output
+       limit as 31.9 fF against 20.8 fF in Liberty, and the pending row on
+       pin capacitance quoted figures of an older sign-off run.
+     - low
+     - Fixed. Both now give the figures of the current Liberty and
+       sign-off report.
+     - doc/characterisation.rst, signoff/pending.
+
+The reviewer also ran cases that found no fault. A tenth of the
+characteriser's maximum step moved no table entry by more than 2.11%. The
+adder's carry into the next adder and the pad inverter into an adder's B,
+both with their block routing, agree at slow with 16.2 mV and 23.9 mV to
+spare. The MUX2's routed output loads stay under 20.8 fF, and the rails and
+bulks decks pass on the routed block.
 
 Full adiabatic model in sign-off
 --------------------------------

@@ -67,6 +67,25 @@ def test_slowest_side_state_in_both_orders(order):
     assert arcs.slowest(values) == delays[::order][1]
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["slow-edge-last", "slow-edge-first"])
+def test_slew_taken_apart_from_the_delay_in_both_orders(order):
+    # one side state delays Y more, the other gives Y the slower edge, at both points
+    late = [{"d_y": 2.0e-10, "s_y": 1.0e-10}, {"d_y": 3.0e-10, "s_y": 1.5e-10}]
+    slow = [{"d_y": 1.0e-10, "s_y": 4.0e-10}, {"d_y": 2.5e-10, "s_y": 5.0e-10}]
+    keys = [(("S", 0), True), (("S", 1), True)]
+    options = dict(zip(keys[::order], ((None, None, late), (None, None, slow))))
+    delay_picks, slew_picks = run.worst_points(options, "Y")
+    assert delay_picks == [keys[::order][0]] * 2
+    assert slew_picks == [keys[::order][1]] * 2
+
+
+def test_worst_points_with_a_missing_slew_fails():
+    options = {(("S", 0), True): (None, None, [{"d_y": 2.0e-10, "s_y": 1.0e-10}]),
+               (("S", 1), True): (None, None, [{"d_y": 1.0e-10, "s_y": None}])}
+    with pytest.raises(ArcError):
+        run.worst_points(options, "Y")
+
+
 def test_slowest_tie_goes_to_the_first():
     assert arcs.slowest({(("B", 1),): 2e-10, (("B", 0),): 2e-10}) == (("B", 1),)
 

@@ -94,6 +94,13 @@ def test_rails_jumper(tmp_path, capsys, to_rail, status):
     assert code == status, printed.out
 
 
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("to_rail, status", [(True, 1), (False, 0)])
+def test_rails_gateless_diffusion_strap(tmp_path, capsys, kind, to_rail, status):
+    code, printed = judged(tmp_path, capsys, "rails", cases.diffusion_strap(kind, to_rail))
+    assert code == status, printed.out
+
+
 def test_rails_pc_through_the_well(tmp_path, capsys):
     code, printed = judged(tmp_path, capsys, "rails", cases.pc_tie_in_vdd_well())
     assert code == 1

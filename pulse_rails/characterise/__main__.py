@@ -208,13 +208,12 @@ def view(cell, corner, sessions, pins, rules):
                 # A Liberty arc has no when, so each point takes the slowest side state there.
                 tables = {}
                 for way, options in runs.items():
-                    picks = arcs.slowest_each({key: [figures[f"d_{rail.lower()}"] for figures in run[2]]
-                                               for key, run in options.items()})
+                    delay_picks, slew_picks = worst_points(options, rail)
                     delays, slews, energies = [], [], []
-                    for index, key in enumerate(picks):
+                    for index, (key, slew_key) in enumerate(zip(delay_picks, slew_picks)):
                         points, edge, figures = options[key]
                         delays.append(figures[index][f"d_{rail.lower()}"] * 1e9)
-                        slews.append(figures[index][f"s_{rail.lower()}"] * 1e9)
+                        slews.append(options[slew_key][2][index][f"s_{rail.lower()}"] * 1e9)
                         energies.append(rail_energy(cell, corner, edge, points[index], figures[index],
                                                     leakage_watts, rail))
                     tables[way] = tuple(Table([values[row * len(LOADS_FF):(row + 1) * len(LOADS_FF)]
@@ -240,6 +239,18 @@ def view(cell, corner, sessions, pins, rules):
                 raise CharacterisationError(f"{cell.name}, {rail} at {corner.name}: {error}") from None
             outputs.append(pin)
     return CellView(cell.name, area(cell, rules), inputs, outputs, leakage)
+
+
+def worst_points(options, rail):
+    """Side states of the longest delay and of the slowest transition at each table point.
+
+    options maps a side state to (points, edge, figures). The two picks are made apart
+    because the side state that delays a rail most need not give it the slowest edge.
+    """
+    rail = rail.lower()
+    delays = {key: [figures[f"d_{rail}"] for figures in run[2]] for key, run in options.items()}
+    slews = {key: [figures[f"s_{rail}"] for figures in run[2]] for key, run in options.items()}
+    return arcs.slowest_each(delays), arcs.slowest_each(slews)
 
 
 def characterise(cells, corners, build=BUILD, workers=None):

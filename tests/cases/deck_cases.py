@@ -135,6 +135,28 @@ def jumper(to_rail=True):
     return case
 
 
+def diffusion_strap(kind, to_rail=True):
+    """A PC piece joined by a gateless Activ strip, N+ in the substrate or P+ in a well.
+
+    The strip's far contact lands on the VSS rail, or on a Metal1 pad of signal A that
+    sits M1.b above the rail.
+    """
+    case = Case(f"pc_{kind}_strap_to_{'rail' if to_rail else 'signal'}")
+    case.pc_piece(2400, 1500)
+    bottom = RAIL + M1_SPACE
+    if not to_rail:
+        case.rect(METAL1, 2000, bottom, 2800, bottom + 400)
+        case.label(METAL1, "A", 2200, bottom + 200)
+    far = 0 if to_rail else bottom + 200
+    case.rect(ACTIV, 2250, far - 150, 2550, 1800)
+    if kind == "p":
+        case.rect(PSD, 2100, far - 300, 2700, 1950)
+        case.rect(NWELL, 1900, far - 500, 2900, 2150)
+    for y in (far, 1650):
+        case.rect(CONT, 2320, y - 80, 2480, y + 80)
+    return case
+
+
 def pc_tie_in_vdd_well():
     """An N+ tie on PC inside an NWell that a second tie holds on the VDD rail."""
     case = Case("pc_tie_in_vdd_well")
