@@ -114,6 +114,10 @@ def rail_text(graph, extraction, gate, pin, found):
     return " and ".join(source(graph, *item) for item in found)
 
 
+def plural(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 's'}"
+
+
 def check(extraction, ports, cells=LOGIC, expect_pc=True):
     name = extraction.top.name
     verdict = Verdict(NAME, name)
@@ -185,8 +189,9 @@ def check(extraction, ports, cells=LOGIC, expect_pc=True):
         counts[label] = counts.get(label, 0) + 1
     verdict.figures = {"gates": len(gates), "input_pairs": pairs, "by_clock": dict(sorted(counts.items())),
                        "input_ports": len(ports.inputs), "connections": graph.number_of_edges()}
-    verdict.judged = (f"{len(gates)} gates, " + ", ".join(f"{count} on {label}" for label, count in sorted(counts.items()))
-                      + f"; {pairs} input pairs, {len(ports.inputs)} input ports")
+    verdict.judged = (f"{plural(len(gates), 'gate')}, "
+                      + ", ".join(f"{count} on {label}" for label, count in sorted(counts.items()))
+                      + f"; {plural(pairs, 'input pair')}, {plural(len(ports.inputs), 'input port')}")
     return verdict
 
 
