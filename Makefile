@@ -64,6 +64,7 @@ decks: gds
 decks-block:
 	$(PYTHON) -m pulse_rails.decks rails $(BLOCK_GDS)
 	$(PYTHON) -m pulse_rails.decks bulks $(BLOCK_GDS)
+	$(PYTHON) -m pulse_rails.decks.phases $(BLOCK_GDS)
 
 kit-decks-report:
 	$(PYTHON) -m pulse_rails.decks kit --report doc/reports/kit_decks.md

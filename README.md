@@ -17,6 +17,8 @@ make test   # pytest, the adiabatic decks, then signoff run on what make built
 
 `make` runs `signoff extract` for the netlists in build/extracted and our own characteriser for the Liberty files in build/lib (doc/characterisation.rst), then writes the LEF and the Verilog, whose delays come from the typical Liberty. Last it builds the block (`make block`), a small datapath with every row cell that is placed by our own script, routed by OpenROAD and streamed by KLayout into build/block, and prints its figures and the time of each step (doc/block.rst).
 
+The phases deck (`python -m pulse_rails.decks.phases`) checks that every gate of the routed block takes its inputs from the phase before its own, and `make test` runs it with the other decks on the block (doc/decks.rst).
+
 Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make decks` runs the rails and bulks decks on every cell between two taps and on the kit's cells (doc/decks.rst), `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make pictures` draws the cells' plan views and the block into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
 
 ## Sign-off
