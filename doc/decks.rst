@@ -8,7 +8,8 @@ connectivity, and the rails and bulks decks check them. They are KLayout
 Python scripts in decks/ (decks/rails.py and decks/bulks.py, sharing the
 extraction in decks/sg13g2.py), and pulse_rails/decks/ runs them on a GDS, on
 every library cell between two taps and on every cell of the kit's
-sg13g2_stdcell. The balance and phases decks are not written yet.
+sg13g2_stdcell. The phases deck judges a placed block rather than a cell and
+has a section of its own at the end, and the balance deck is not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +297,164 @@ ng) of the kit's CDL netlist, which a test checks.
 Both decks over the 84 cells take 0.4 s in one session
 (``python -m pulse_rails.decks kit``), almost all of it in the extraction, and
 over the six library cells between taps 0.02 s.
+
+Phases
+------
+
+A gate of a four-phase block evaluates while the gate of the phase before
+holds its outputs. A rail from any other phase is ramping or null at that
+time, and neither DRC, LVS nor static timing sees it. The phases deck checks
+the fourth adiabatic rule on a placed block: every gate takes its inputs from
+the phase before its own.
+
+decks/phases.py extracts the block's GDS hierarchically with KLayout's
+LayoutToNetlist. It connects Metal1 to TopMetal2 through their vias, with the
+metals derived as in the other decks, and extracts no device. Each instance of
+a cell of pulse_rails/cells.py stays a subcircuit whose pins carry the cell's
+own labels (A, A_N, Y, PC and so on). Every other cell, such as a router's
+via or a sub-block, is flattened into its parent, so the gates of a nested
+block are found as well. A net of the top circuit takes its names from the
+top cell's labels on the kit's label datatype, so the ring gives PC0 to PC3,
+VDD and VSS, and the pins give the block's ports.
+
+pulse_rails/decks/phases.py then builds a networkx graph whose nodes are the
+gates and the input ports, with an edge from each driver to each gate that
+reads one of its rails. A gate's phase is the power clock on its PC pin. The
+phase of an input port comes from build/block/phases.json, which the block's
+netlist generator writes beside the netlist that the placement reads
+(doc/block.rst). For a gate on PCp the deck finds the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - category
+     - finding
+   * - ``input_pair``
+     - The two rails of an input come from different drivers, from one
+       output and a net that is not its complement, or from no driver.
+   * - ``wrong_phase``
+     - The pair comes from a gate of any phase but (p - 1) mod 4.
+   * - ``port_phase``
+     - The pair comes from an input port that holds its data in another
+       phase than (p - 1) mod 4.
+   * - ``clock_pin``
+     - The PC pin is on no net, on a net with no power-clock label, or on a
+       net that also carries VDD, VSS or a second power clock.
+
+Crossed rails from one driver (A from Y_N, A_N from Y) are a legal inversion
+and pass. A gate with a ``clock_pin`` finding has no phase, so its own inputs
+and the gates that read it are judged for their pairs only.
+
+Running the phases deck
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - command
+     - judges
+   * - ``python -m pulse_rails.decks.phases``
+     - the routed block, build/block/block.gds with build/block/phases.json
+   * - ``python -m pulse_rails.decks.phases GDS --ports FILE``
+     - one's own block, whose ports file is phases.json beside the GDS
+       when ``--ports`` is not given
+   * - ``make decks-block``
+     - the rails, bulks and phases decks on the routed block, a stage of
+       ``make test``
+
+The deck writes build/decks/TOP/phases.lyrdb and phases.txt, where TOP is the
+block's top cell. Each finding marks the gate's boundary, and a
+``wrong_phase`` finding marks its driver too. The exit status is 0 on a pass,
+1 on a finding and 2 when the deck cannot judge its input, as with the other
+decks. A missing or unreadable GDS or ports file, a GDS with no cell, more than
+one top cell without ``--top``, a power clock of the ports file with no label
+on metal in the top cell, an input port of the file without its two labels,
+and a block with no gate of the library are all errors.
+
+On one's own block, the gates must be instances of the library's cells, in
+the top cell or in cells below it. The top cell must carry a label of each
+power clock and of both rails of each input port on the metal of its net, on
+the kit's label datatype. The ports file is JSON that gives the number of
+phases, each power clock with its phase, and each input port with the phase
+in which it holds its data, as build/block/phases.json shows.
+
+What the phases deck cannot see
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck follows phases only through the library's logic cells. A gate fed
+through a hand-drawn level shifter, or through any cell that is not in the
+cell list, reads a net that no gate drives. The deck reports it as an
+``input_pair`` finding, but it cannot tell in which phase the shifter holds
+its output, so such a path must be judged by simulation. The deck reads
+connectivity and not timing, so a power clock that arrives late at a row or a
+rail that settles slowly is not seen. The output ports are not judged,
+although the ports file gives their phase. Because no device is extracted, a
+pin whose pieces are joined only through diffusion or poly would be two nets,
+and our cells draw every pin whole on Metal1.
+
+Cases and the block
+~~~~~~~~~~~~~~~~~~~
+
+tests/cases/phase_cases.py places our cells from build/gds in gdstk arrays,
+one column for each gate, with the four PC straps, VDD and VSS on Metal4 at
+the left. Each row's PC track runs on Metal3 to the strap of its power clock.
+The generator wires each connection on Metal2 from its source to a channel
+below the reader's row, along the channel on Metal3 and on Metal2 up to the
+reader's pin. tests/test_phases.py runs the deck on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 76 24
+
+   * - case
+     - result
+   * - an input port, an inverter on the driver's clock and an inverter that
+       reads it: PC0 read on PC1, and PC3 read on PC0
+     - pass
+   * - the same chain with PC1 (same phase), PC3 (two back) and PC2 (three
+       back) read on PC1
+     - ``wrong_phase``
+   * - the chain inside a sub-cell, PC0 and PC1 read on PC1
+     - pass, ``wrong_phase``
+   * - A from Y_N and A_N from Y of one inverter
+     - pass
+   * - A from Y of one inverter and A_N from Y_N of another
+     - ``input_pair``
+   * - A and A_N both from Y of one inverter
+     - ``input_pair``
+   * - an inverter reading the full adder's S and S_N, and its S and CO_N
+     - pass, ``input_pair``
+   * - a MUX2 with data from two inverters and its select from one of them,
+       or from an input port with crossed rails
+     - pass
+   * - a chain whose middle inverter is a copy under another name, as a
+       hand-drawn level shifter would be
+     - ``input_pair``
+   * - an input port stated on PC3 read on PC0, PC1 and PC3
+     - pass, ``port_phase``, ``port_phase``
+   * - the reader's PC track on no strap, or on PC1 and also VDD, VSS or PC0
+     - ``clock_pin``
+   * - no PC2 label, a GDS with no cell, a garbled GDS, a missing GDS, a
+       missing or garbled ports file, a port of the file not in the layout
+     - error
+
+Every case gives the result in the table. On the routed block the deck
+passes 46 gates, 20 on PC0, 13 on PC1, 7 on PC2 and 6 on PC3, with 62 input
+pairs and 14 input ports. It judges the block in 0.03 to 0.04 s, almost all
+of it in the extraction (``python -m pulse_rails.decks.phases``, three runs
+on this machine). As a cross-check, a test matches each extracted gate to the
+DEF component at the same place. The phase of all 46 gates equals the PC net
+that the generator gave them, and the 62 drivers that the deck finds equal
+those of the generator's netlist.
+
+The ``wrong_phase`` fault of signoff/pulse_rails.toml pads the A input of add3
+one stage short in the netlist generator, so add3 on PC1 reads A3 from an
+inverter on PC3, two phases back. The gate stays in the row of its phase, so
+the placement check passes it, and the routed check's LVS matches all 406
+devices of that block. The phases deck reports one ``wrong_phase`` finding.
+
+A kit cell holds no gate of the library and no power-clock label, so the
+phases deck has nothing to judge in any of the 84 cells of sg13g2_stdcell,
+which a test checks.

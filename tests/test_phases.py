@@ -88,6 +88,13 @@ def test_mux2_reads_three_pairs(tmp_path, capsys, select, crossed):
     assert "4 gates, 2 on PC0, 1 on PC1, 1 on PC2; 6 input pairs, 2 input ports" in printed.out
 
 
+def test_gate_fed_through_a_foreign_cell(tmp_path, capsys):
+    code, printed = judged(tmp_path, capsys, cases.through_foreign_cell())
+    assert code == 1
+    assert "2 gates, 1 on PC0, 1 on PC2" in printed.out
+    assert "on PC2: A comes from no driver and A_N from no driver" in printed.out
+
+
 # input ports
 
 @pytest.mark.parametrize("reader, stated, status", [("PC0", "PC3", 0), ("PC1", "PC3", 1), ("PC3", "PC3", 1)])

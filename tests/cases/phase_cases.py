@@ -77,7 +77,11 @@ class Array:
                 self.ports[rail] = self.cursor
                 self.cursor += SPACE
 
-    def gate(self, name, cell, row):
+    def gate(self, name, cell, row, renamed=None):
+        """A gate of the library, or under another name a cell that the deck does not know."""
+        if renamed:
+            self.masters[renamed] = cell_of(cell).copy(renamed)
+            cell = renamed
         if cell not in self.masters:
             self.masters[cell] = cell_of(cell)
         self.gates[name] = (cell, row, self.cursor)
@@ -255,6 +259,18 @@ def mux_reads(select, crossed=False):
         case.pair(data[0], "Y", mux, "S", crossed)
     after = case.gate("after", "pr_2n2n2p_inv_1", 2)
     case.pair(mux, "Y", after, "A")
+    return case
+
+
+def through_foreign_cell():
+    """A chain whose middle inverter is a copy under another name, as a hand-drawn level shifter would be."""
+    case = Array("through_foreign_cell", ["PC0", "PC1", "PC2"], {"A": 3})
+    first = case.gate("first", "pr_2n2n2p_inv_1", 0)
+    shifter = case.gate("shifter", "pr_2n2n2p_inv_1", 1, renamed="nokit_shifter")
+    last = case.gate("last", "pr_2n2n2p_inv_1", 2)
+    case.pair(None, "A", first, "A")
+    case.pair(first, "Y", shifter, "A")
+    case.pair(shifter, "Y", last, "A")
     return case
 
 
