@@ -11,7 +11,7 @@ LABEL = 25
 
 @dataclass
 class Gate:
-    name: str  # the subcircuit's name in the extracted netlist
+    number: int  # the subcircuit's id, unique in the top circuit
     cell: str
     box: db.DBox  # the cell's boundary in the top cell, um
     pins: dict = field(default_factory=dict)  # pin: net key, for every pin the extraction found wired
@@ -66,6 +66,10 @@ class Extraction:
         for circuit in list(netlist.each_circuit()):
             if circuit.name != top.name and circuit.name not in kept:
                 netlist.flatten_circuit(circuit)
+        # Nets are told apart by their cluster id, which flattening must leave unique.
+        keys = [self.key(net) for net in self.circuit.each_net()]
+        if len(set(keys)) != len(keys):
+            raise DeckError(f"{top.name}: two nets of the flattened netlist share one id")
 
         self.labels, self.stray = {}, []
         for name, (index, _) in labels.items():
@@ -89,7 +93,7 @@ class Extraction:
             box = cell.dbbox_per_layer(index) if index is not None else db.DBox()
             if box.empty():
                 box = cell.dbbox()
-            gate = Gate(subcircuit.expanded_name(), circuit.name, box.transformed(subcircuit.trans))
+            gate = Gate(subcircuit.id(), circuit.name, box.transformed(subcircuit.trans))
             for pin in circuit.each_pin():
                 net = subcircuit.net_for_pin(pin.id())
                 if net is not None:

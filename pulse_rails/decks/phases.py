@@ -81,11 +81,11 @@ def gate_graph(extraction, ports, cells=LOGIC):
     gates = [gate for gate in extraction.gates if gate.cell in cells]
     for gate in gates:
         phase, problem = clock_of(extraction, gate, ports)
-        graph.add_node(gate.name, gate=gate, phase=phase, problem=problem, place=gate.place)
+        graph.add_node(gate.number, gate=gate, phase=phase, problem=problem, place=gate.place)
         for output in cells[gate.cell].outputs:
             for side, pin in enumerate((output, f"{output}_N")):
                 if pin in gate.pins:
-                    drivers.setdefault(gate.pins[pin], []).append((gate.name, output, side))
+                    drivers.setdefault(gate.pins[pin], []).append((gate.number, output, side))
     for port, phase in ports.inputs.items():
         node = f"port {port}"
         graph.add_node(node, gate=None, phase=phase, problem=None, place=f"input port {port}")
@@ -96,7 +96,7 @@ def gate_graph(extraction, ports, cells=LOGIC):
         for signal in cells[gate.cell].inputs:
             for rail, pin in enumerate((signal, f"{signal}_N")):
                 for driver, output, side in drivers.get(gate.pins.get(pin), []):
-                    graph.add_edge(driver, gate.name, signal=signal, rail=rail, output=output, side=side)
+                    graph.add_edge(driver, gate.number, signal=signal, rail=rail, output=output, side=side)
     return graph
 
 
@@ -203,7 +203,7 @@ def judge(run, label, layout, top, ports, expect_pc=True):
         extraction = EXTRACTION.Extraction(layout, top, KEPT)
     except (DeckError, RuntimeError) as error:
         run.errors[label, NAME] = str(error)
-        return None
+        return
     finally:
         run.spent["extraction"] = run.spent.get("extraction", 0.0) + time.monotonic() - start
     start = time.monotonic()
@@ -217,7 +217,6 @@ def judge(run, label, layout, top, ports, expect_pc=True):
     except DeckError as error:
         run.errors[label, NAME] = str(error)
     run.spent[NAME] = run.spent.get(NAME, 0.0) + time.monotonic() - start
-    return extraction
 
 
 def main(argv=None):
