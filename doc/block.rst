@@ -77,7 +77,7 @@ The ports are dual-rail, since the input and output converters are not drawn
 yet. Every input holds its data while PC3 is high and every output while
 the phase of the last gate is high, so a word enters and leaves the block in
 one phase. The generator writes the ports' phases to build/block/phases.json,
-which the phases deck will read.
+which the phases deck reads (doc/decks.rst).
 
 .. list-table:: Ports
    :header-rows: 1
