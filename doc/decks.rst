@@ -304,8 +304,8 @@ Phases
 A gate of a four-phase block evaluates while the gate of the phase before
 holds its outputs. A rail from any other phase is ramping or null at that
 time, and neither DRC, LVS nor static timing sees it. The phases deck checks
-the fourth adiabatic rule on a placed block: every gate takes its inputs from
-the phase before its own.
+on a placed block that every gate takes its inputs from the phase before its
+own, which is the fourth adiabatic rule.
 
 decks/phases.py extracts the block's GDS hierarchically with KLayout's
 LayoutToNetlist. It connects Metal1 to TopMetal2 through their vias, with the
