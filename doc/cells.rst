@@ -215,20 +215,20 @@ The strip is 5.46 um long between the outer Activ edges, and with half of Act.b 
      - capacitance, slow (fF)
    * - A, A_N
      - input
-     - 1.739, 1.739
-     - 1.705, 1.704
+     - 4.150, 4.150
+     - 3.975, 3.975
    * - B, B_N
      - input
-     - 1.693, 1.693
-     - 1.659, 1.658
+     - 4.196, 4.196
+     - 4.021, 4.021
    * - S
      - input
-     - 5.334
-     - 5.285
+     - 6.015
+     - 5.963
    * - S_N
      - input
-     - 5.554
-     - 5.499
+     - 6.232
+     - 6.180
    * - Y, Y_N
      - output, in static mode at most 50 fF (typical) and 20.8 fF (slow)
      -
@@ -238,7 +238,7 @@ The strip is 5.46 um long between the outer Activ edges, and with half of Act.b 
      -
      -
 
-The MUX2 fails the four-phase bench at the slow corner even with 1 fF on each output, so it has no four-phase load limit yet (doc/fourphase.rst). A data input drives one 3 um gate and a select input two. In the extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) the wiring capacitors on each net add up to 1.17 fF on S and 1.39 fF on S_N, whose poly runs around the outside of S's, and to 2.04 and 2.03 fF on Y and Y_N. A data pin's charge depends on the other inputs, and the Liberty gives it in the side state that the characteriser measures (signoff/pending).
+The MUX2 fails the four-phase bench at the slow corner even with 1 fF on each output, so it has no four-phase load limit yet (doc/fourphase.rst). A data input drives one 3 um gate and a select input two. In the extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) the wiring capacitors on each net add up to 1.17 fF on S and 1.39 fF on S_N, whose poly runs around the outside of S's, and to 2.04 and 2.03 fF on Y and Y_N. A data pin's charge depends on the other inputs by more than a factor of two, and the Liberty gives the largest over every state of the other inputs (doc/characterisation.rst).
 
 The table sets the MUX2 beside the kit's static CMOS multiplexer. Our delays are those of static mode, with PC held at VDD (doc/characterisation.rst).
 
@@ -252,10 +252,10 @@ The table sets the MUX2 beside the kit's static CMOS multiplexer. Our delays are
      - 43.546 (12 sites)
      - 18.144
    * - data input capacitance (fF)
-     - A 1.739, B 1.693
+     - A 4.150, B 4.196
      - A0 2.781, A1 2.885
    * - select input capacitance (fF)
-     - S 5.334, S_N 5.554
+     - S 6.015, S_N 6.232
      - S 5.050
    * - data to output rising delay (ns)
      - 6.689 (A to Y, 0.1 ns, 25 fF)
@@ -320,16 +320,16 @@ The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan 
      - capacitance, slow (fF)
    * - A, A_N
      - input
-     - 5.747, 5.684
-     - 5.593, 5.563
+     - 6.218, 6.392
+     - 6.059, 6.233
    * - B, B_N
      - input
-     - 8.196, 8.935
-     - 8.014, 8.764
+     - 8.421, 9.220
+     - 8.237, 9.036
    * - CI, CI_N
      - input
-     - 4.690, 5.553
-     - 4.347, 5.721
+     - 5.240, 5.965
+     - 5.153, 5.876
    * - S, S_N
      - output, at most 50 fF in static mode, 15.2 fF in four-phase operation
      -
@@ -387,13 +387,13 @@ Yosys maps a one-bit full adder (``assign {co, s} = a + b + ci``) onto two sg13g
      - 101.61
      - 50.80
    * - load on A (fF)
-     - 11.43
+     - 12.61
      - 8.29 (xor2 A, and2 A)
    * - load on B (fF)
-     - 17.13
+     - 17.64
      - 8.46 (a21o A1, xor2 A)
    * - load on CI (fF)
-     - 10.24
+     - 11.21
      - 7.67 (and2 B, xor2 B)
 
 The adder takes twice the area of the kit's mapping, and its B pair loads its driver twice as much, because each B rail drives six gates, against four for each A rail and three for each CI rail.

@@ -95,13 +95,11 @@ point of its transition tables takes the side state with the slowest edge
 there. The two need not be the same state. In the MUX2, Y after A rises at
 0.5 ns and 1 fF (typical) is latest in one state but has its slowest edge,
 16% slower, in another, and a gate that the MUX2 drives must be timed with
-that slower edge. One
-side state for the whole table is not enough. In the MUX2 the output whose
-tree has the idle data device switched on carries that device's inner node,
-so B falling with A = 1 moves Y 7% later than with A = 0, while B rising is
-slower with A = 0. A pre-scan at the centre point still runs every side state
-first, to scale each table set's windows and to choose the state in which
-pin capacitance is measured.
+that slower edge. One side state for the whole table is not enough. In the
+MUX2 the output whose tree has the idle data device switched on carries that
+device's inner node, so B falling with A = 1 moves Y 7% later than with A = 0,
+while B rising is slower with A = 0. A pre-scan at the centre point still runs every side state
+first, to scale each table set's windows.
 
 A cell with two output pairs runs the table set for every side state. An
 edge of one of the full adder's inputs moves both pairs in some side states
@@ -118,7 +116,12 @@ complement rail carries no ``internal_power``, because it switches in the
 same event and would be counted twice.
 
 Input capacitance is the charge that each input source delivers over a run
-with a 50 ps edge and 1 fF on each output, divided by VDD. Leakage is the DC
+with a 50 ps edge and 1 fF on each output, divided by VDD. It is measured in
+every state of the other inputs, and the pin takes the largest, because a
+Liberty pin has no ``when`` and its driver must be timed with the heaviest
+load. At the typical corner the MUX2's A takes 5.08 fC on a rising edge with
+S = 1 and 2.31 fC with S = 0 (the pins session of ``make lib``), so the
+lighter state alone would understate its load by more than half. Leakage is the DC
 power of every source in each legal input state, and ``cell_leakage_power``
 is their mean.
 

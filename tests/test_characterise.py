@@ -444,11 +444,45 @@ def test_calibration_from_bad_times_fails(tmp_path, text):
         budget.calibrate(times)
 
 
+# pin capacitance over side states
+
+def test_pin_sides_cover_every_state_of_the_other_pairs():
+    sides = dict(run.pin_sides(MUX2))
+    assert sides["S"] == ((("A", 0), ("B", 0)), (("A", 0), ("B", 1)), (("A", 1), ("B", 0)), (("A", 1), ("B", 1)))
+    assert dict(run.pin_sides(INVERTER)) == {"A": ((),)}
+
+
+def charges(first, second):
+    return {f"pin_a_{edge}_{number}": {"q_true": value, "q_complement": -value}
+            for number, value in enumerate((first, second)) for edge in ("r", "f")}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["largest-last", "largest-first"])
+def test_pin_charge_takes_the_largest_side_state_in_both_orders(order):
+    found = run.largest_charges(charges(*(1.0e-15, 2.5e-15)[::order]), "A", 2)
+    assert found == {"true_r": 2.5e-15, "true_f": 2.5e-15, "complement_r": 2.5e-15, "complement_f": 2.5e-15}
+
+
+@pytest.mark.parametrize("figures", [
+    {"pin_a_r_0": {"q_true": 1e-15, "q_complement": 1e-15}},
+    {"pin_a_r_0": {"q_true": 1e-15}, "pin_a_f_0": {"q_true": 1e-15, "q_complement": 1e-15}},
+    {"pin_a_r_0": {"q_true": 0.0, "q_complement": 1e-15}, "pin_a_f_0": {"q_true": 1e-15, "q_complement": 1e-15}},
+], ids=["missing-edge", "missing-rail", "no-charge"])
+def test_pin_charge_with_a_missing_figure_fails(figures):
+    with pytest.raises(run.CharacterisationError):
+        run.largest_charges(figures, "A", 1)
+
+
+def test_pin_charge_of_no_side_state_fails():
+    with pytest.raises(run.CharacterisationError):
+        run.largest_charges({}, "A", 0)
+
+
 # runs that cannot start
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "EXTRACTED", tmp_path)
-    job = run.Job("pins", INVERTER.name, TYPICAL, sides=(("A", ()),))
+    job = run.Job("pins", INVERTER.name, TYPICAL, sides=(("A", ((),)),))
     with pytest.raises(run.CharacterisationError, match="signoff extract"):
         run.run_job(job, tmp_path)
 

@@ -1,3 +1,4 @@
+import itertools
 import math
 
 import pytest
@@ -63,9 +64,9 @@ def session(pair, side, slower, slew_ns=0.5):
 
 def pins():
     figures = {"leak_" + "".join(map(str, state)): {"power": 1e-9} for state in logic.states(MUX2)}
-    for pair in MUX2.inputs:
-        for way in "rf":
-            figures[f"pin_{pair.lower()}_{way}"] = {"q_true": 1.2e-15, "q_complement": -1.2e-15}
+    for pair, sides in run.pin_sides(MUX2):
+        for number, way in itertools.product(range(len(sides)), "rf"):
+            figures[f"pin_{pair.lower()}_{way}_{number}"] = {"q_true": 1.2e-15, "q_complement": -1.2e-15}
     return Outcome(figures, 1.0)
 
 

@@ -1,6 +1,7 @@
 """Characterise every logic cell at every locked corner and write the Liberty files."""
 
 import argparse
+import itertools
 import json
 import os
 import sys
@@ -165,6 +166,40 @@ def energy_tables(cell, corner, job, outcome, rail, leakage_watts):
     return tables
 
 
+def pin_sides(cell):
+    """((pair, every state of the other pairs), ...) in which pin capacitance is measured."""
+    found = []
+    for pair in cell.inputs:
+        others = [name for name in cell.inputs if name != pair]
+        found.append((pair, tuple(tuple(zip(others, values))
+                                  for values in itertools.product((0, 1), repeat=len(others)))))
+    return tuple(found)
+
+
+def largest_charges(figures, pair, count):
+    """{true_r, true_f, complement_r, complement_f: the largest charge in coulombs over the side states}.
+
+    A Liberty pin carries no when, so its capacitance must cover the side state that
+    loads its driver most. In the MUX2 that state takes more than twice the charge of
+    the lightest one.
+    """
+    if count < 1:
+        raise CharacterisationError(f"{pair}: no side state was measured for its capacitance")
+    found = {}
+    for number in range(count):
+        for edge in ("r", "f"):
+            key = f"pin_{pair.lower()}_{edge}_{number}"
+            if key not in figures:
+                raise CharacterisationError(f"{pair}: no pin charge for {key}")
+            for rail in ("true", "complement"):
+                value = figures[key].get(f"q_{rail}")
+                if value is None or value != value or value == 0:
+                    raise CharacterisationError(f"{pair}: {key} has no charge on its {rail} rail ({value!r})")
+                name = f"{rail}_{edge}"
+                found[name] = max(found.get(name, 0.0), abs(value))
+    return found
+
+
 def view(cell, corner, sessions, pins, rules):
     vdd = corner.vdd
     leakage = {}
@@ -173,11 +208,11 @@ def view(cell, corner, sessions, pins, rules):
     leakage_watts = sum(leakage.values()) / len(leakage) * 1e-9
 
     inputs = []
-    for pair in cell.inputs:
-        rise, fall = pins.figures[f"pin_{pair.lower()}_r"], pins.figures[f"pin_{pair.lower()}_f"]
+    for pair, sides in pin_sides(cell):
+        charge = largest_charges(pins.figures, pair, len(sides))
         inputs += [
-            InputPin(pair, abs(rise["q_true"]) / vdd * 1e12, abs(fall["q_true"]) / vdd * 1e12),
-            InputPin(f"{pair}_N", abs(fall["q_complement"]) / vdd * 1e12, abs(rise["q_complement"]) / vdd * 1e12),
+            InputPin(pair, charge["true_r"] / vdd * 1e12, charge["true_f"] / vdd * 1e12),
+            InputPin(f"{pair}_N", charge["complement_f"] / vdd * 1e12, charge["complement_r"] / vdd * 1e12),
         ]
 
     outputs = []
@@ -266,7 +301,7 @@ def characterise(cells, corners, build=BUILD, workers=None):
                     for corner in corners for cell in cells for pair in cell.inputs for side in candidates(cell, pair)]
     prescans = run_all(prescan_jobs, build, workers)
 
-    # a table set for every side state, and the pins in the slowest one
+    # a table set for every side state, and the pins in all of them
     chosen = {(corner.name, cell.name): choose_sides(cell, corner, prescans) for corner in corners for cell in cells}
     timing_jobs, pin_jobs = [], []
     for corner in corners:
@@ -276,9 +311,7 @@ def characterise(cells, corners, build=BUILD, workers=None):
                 for side in candidates(cell, pair):
                     centre = prescans[Job("prescan", cell.name, corner, pair, side, (centre_point(),))].figures
                     timing_jobs.append(Job("timing", cell.name, corner, pair, side, grid_points(centre)))
-            first = {pair: sides[(pair, next(output for output in cell.outputs if (pair, output) in sides))]
-                     for pair in cell.inputs}
-            pin_jobs.append(Job("pins", cell.name, corner, sides=tuple(first.items())))
+            pin_jobs.append(Job("pins", cell.name, corner, sides=pin_sides(cell)))
     results = run_all(timing_jobs + pin_jobs, build, workers)
 
     libraries = {}

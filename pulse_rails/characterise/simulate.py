@@ -1,5 +1,6 @@
 """ngspice sessions of the characteriser: one deck loops over many points with alter."""
 
+import itertools
 import math
 import re
 import time
@@ -212,7 +213,7 @@ def timing_deck(cell, corner, netlist, pair, side, points):
 def pins_deck(cell, corner, netlist, sides):
     """Leakage of every legal state, and the charge into each input rail on both edges.
 
-    sides maps each input pair to the side state used for its capacitance.
+    sides maps each input pair to the side states in which its capacitance is measured.
     """
     lines = _circuit(cell, corner, netlist, f"pulse-rails pin capacitance and leakage: {cell.name}, {corner.name}")
     lines.append(".control")
@@ -229,9 +230,9 @@ def pins_deck(cell, corner, netlist, sides):
 
     point = Point(PIN_SLEW_NS, PIN_LOAD_FF, PIN_WINDOW_NS)
     for pair in cell.inputs:
-        for rising in (True, False):
-            key = f"pin_{name(pair)}_{'r' if rising else 'f'}"
-            edge = Edge(pair, rising, sides[pair])
+        for (number, side), rising in itertools.product(enumerate(sides[pair]), (True, False)):
+            key = f"pin_{name(pair)}_{'r' if rising else 'f'}_{number}"
+            edge = Edge(pair, rising, side)
             lines += _drive(cell, corner, edge, after=False, stop=point.stop_ns * 1e-9)
             lines.append(f"alter @v{name(pair)}[pwl] = {edge_pwl(rising, corner.vdd, point.ramp_ns, point.stop_ns)}")
             lines.append(f"alter @v{name(pair)}_n[pwl] = "
