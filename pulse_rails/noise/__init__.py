@@ -1,0 +1,1 @@
+"""Supply energy and di/dt of adiabatic and static CMOS chains."""
