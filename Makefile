@@ -4,8 +4,9 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/pulse_rails.toml
 BLOCK_GDS ?= build/block/block.gds
+NOISE_KIT_CELLS := sg13g2_inv_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 
-.PHONY: all gds extract lib views block pictures update-views rules sizing pfal-sizing fourphase-load decks decks-block kit-decks-report test pytest signoff pending clean
+.PHONY: all gds extract lib views block pictures update-views rules sizing pfal-sizing fourphase-load noise noise-sweep decks decks-block kit-decks-report test pytest signoff pending clean
 
 all: gds lib views block
 
@@ -15,6 +16,7 @@ gds:
 # the extracted netlists, the only ones that benches and characterisation simulate
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(NOISE_KIT_CELLS)
 
 # Liberty of every logic cell at every locked corner; prints its time, which CI shows
 lib: extract
@@ -54,6 +56,14 @@ pfal-sizing:
 # largest output load in four-phase operation; rewrites doc/reports/fourphase_load.md
 fourphase-load: extract
 	$(PYTHON) -m pulse_rails.study.fourphase_load
+
+# supply-noise chains at both corners, 50 and 10 MHz; rewrites doc/reports/supply_noise.md
+noise: extract
+	$(PYTHON) -m pulse_rails.noise
+
+# 10 to 250 MHz sweep of the inverter chains; rewrites doc/reports/supply_noise_sweep.md and its plot
+noise-sweep: extract
+	$(PYTHON) -m pulse_rails.noise.sweep
 
 # rails and bulks decks on every library cell between two taps, and on the kit's cells against doc/reports/kit_decks.md
 decks: gds

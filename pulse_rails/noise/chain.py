@@ -55,6 +55,12 @@ class Design:
     definition: tuple = ()
     kit_cells: tuple = ("sg13g2_inv_1",)
 
+    @property
+    def reference_label(self):
+        if self.definition:
+            return "kit cells (" + ", ".join(self.kit_cells) + ")"
+        return self.reference
+
 
 # Yosys maps a one-bit adder onto two xor2, an and2 and an a21o of the kit (doc/cells.rst).
 KIT_ADDER = (
