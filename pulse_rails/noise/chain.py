@@ -14,10 +14,12 @@ from pulse_rails.spice import SpiceError
 STAGES = 4
 PERIOD_PS = 20000
 LOAD_FF = fourphase.LOAD_FF
+# With a 10 ps step ngspice 45 stopped at 77.5 ns of the 100 ns period ("timestep too small", 1.25e-23 s
+# short of a source breakpoint), and 5 ps failed the same way at 50 ns. 9 and 4.5 ps run at every period.
 MAX_STEP_PS = 9
 PERIODS = 5  # simulated; the last two make the steady-state window
 WINDOW_PERIODS = 2  # alternating data repeats every two periods
-CMOS_EDGE_PS = 100  # input edge of the static chain, about what sg13g2_inv_1 gives into 10 fF
+CMOS_EDGE_PS = 100  # 64 ps from 10 to 90%, against 66 to 97 ps on the chain's own nodes at typical
 
 CLOCKS = tuple(f"pc{stage}" for stage in range(STAGES))
 ADIABATIC_SUPPLIES = (*CLOCKS, "vdd")
@@ -246,6 +248,8 @@ def deck(design, ports, vdd, header, netlists, period_ps=PERIOD_PS, max_step_ps=
     lines += [""]
     lines += [f".meas tran {supply}_energy integ par('-v({supply})*i(v{supply})') from={start * 1e12:.3f}p to={stop * 1e12:.3f}p"
               for supply in (*ADIABATIC_SUPPLIES, *CMOS_SUPPLIES)]
+    # ngspice -r would skip the .meas lines, so the raw file is written here, and the block ends
+    # in quit because batch mode runs the circuit again after it otherwise
     lines += [
         "",
         ".control",

@@ -194,8 +194,9 @@ def didt_sentence(inverters):
     for result in inverters:
         if result.megahertz == 50:
             clock = max(result.didt[supply] for supply in chain.CLOCKS)
-            lines.append(f"At {result.corner} and 50 MHz the steepest power clock changes its current "
-                         f"{fixed(result.didt['vdd_cmos'] / clock, 0)} times slower than the static chain's VDD.")
+            lines.append(f"At {result.corner} and 50 MHz the static chain's VDD reaches "
+                         f"{fixed(result.didt['vdd_cmos'] / clock, 0)} times the peak di/dt of the steepest "
+                         "power clock.")
     return [" ".join(lines), ""] if lines else []
 
 

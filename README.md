@@ -19,7 +19,7 @@ make test   # pytest, the adiabatic decks, then signoff run on what make built
 
 The phases deck (`python -m pulse_rails.decks.phases`) checks that every gate of the routed block takes its inputs from the phase before its own, and `make test` runs it with the other decks on the block (doc/decks.rst).
 
-Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make decks` runs the rails and bulks decks on every cell between two taps and on the kit's cells (doc/decks.rst), `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make pictures` draws the cells' plan views and the block into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
+Other targets: `make update-views` copies the views just built over the committed ones in lef/, lib/ and verilog/, `make rules` reads the kit's deck again into rules/sg13g2_rules.csv, `make decks` runs the rails and bulks decks on every cell between two taps and on the kit's cells (doc/decks.rst), `make sizing` reruns the static-flip sizing study (about a minute on 8 cores), `make fourphase-load` finds the largest output load in four-phase operation, `make noise` runs the supply-noise chains against the kit's inverter into doc/reports/supply_noise.md (doc/noise.rst) and `make noise-sweep` sweeps them from 10 to 250 MHz, `make pictures` draws the cells' plan views and the block into doc/pictures, and `make pending` prints the open items. `python -m pulse_rails.characterise.budget` projects the characterisation time of every planned cell, and with `--calibrate` first times table sessions on the machine.
 
 ## Sign-off
 
@@ -29,7 +29,7 @@ Logic cells are judged in static mode. PC is a bias port held at VDD, each dual-
 
 ## Tools and packages
 
-The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROAD and the IHP kit in `$PDK_ROOT/ihp-sg13g2`. Python packages come from PyPI: klayout, gdstk, numpy, scipy, networkx and pytest, all as the requirements name them. klayout-pex, which the balance deck will use, installs only on Python 3.12 and will get its own virtual environment when that deck is built.
+The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROAD and the IHP kit in `$PDK_ROOT/ihp-sg13g2`. Python packages come from PyPI: klayout, gdstk, numpy, scipy, networkx and pytest, all as the requirements name them. matplotlib, also from PyPI, draws the plot of the supply-noise sweep. klayout-pex, which the balance deck will use, installs only on Python 3.12 and will get its own virtual environment when that deck is built.
 
 ## Layout of the repository
 
@@ -40,6 +40,7 @@ The machine provides KLayout, Magic, Netgen, ngspice 45, Icarus Verilog, OpenROA
 | pulse_rails/views/ | LEF and Verilog writers |
 | pulse_rails/characterise/ | our own ngspice characteriser, Liberty writer and budget |
 | pulse_rails/benches/ | four-phase and static-flip benches, run by signoff as commands |
+| pulse_rails/noise/ | supply-noise chain bench, run by signoff as a command, with its report and frequency sweep |
 | pulse_rails/block/ | the block's netlist generator, placement and its check, flow and GDS stream |
 | block/ | OpenROAD scripts of the block's floorplan, power grid and routing |
 | spice/ | schematics, written apart from the layout |
