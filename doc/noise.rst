@@ -77,8 +77,9 @@ the measured one, for the worse of the two chains.
 
 A 10 ps maximum step stopped ngspice 45 with "timestep too small" at 77.5 ns
 of a 100 ns period, 1.25e-23 s short of a source breakpoint, and a 5 ps step
-did the same at 50 ns. 9 ps and 4.5 ps run through at every period of the
-frequency sweep, so the bench uses those.
+did the same at 50 ns. A 9 ps step runs through at every frequency of the
+sweep at both corners, and 4.5 ps at 50 and 10 MHz at both corners, so the
+bench uses those.
 
 The bench fails, and prints no figure, when ngspice fails, the raw file is
 missing or garbled, a measure is missing, or a stage holds the wrong word.

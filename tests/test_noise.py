@@ -521,3 +521,11 @@ def test_garbled_raw_after_a_run_fails(tmp_path):
     path.write_bytes(b"Title: nothing\n")
     with pytest.raises(ChainError, match="header ends"):
         chain.evaluate(INVERTER, path, MEASURES, 1.2, 20000)
+
+
+def test_sweep_crossing_against_hand_figure():
+    # ratio 0.8 at 40 MHz and 1.2 at 160 MHz: 1 halfway in log frequency, at 80 MHz
+    points = [sweep.Point(TYPICAL, 40, 0.8e-15, 1e-15), sweep.Point(TYPICAL, 160, 1.2e-15, 1e-15)]
+    assert sweep.crossing(points) == pytest.approx(80)
+    assert sweep.crossing(list(reversed(points))) == pytest.approx(80)
+    assert sweep.crossing(points[:1]) is None

@@ -1,6 +1,7 @@
 """Frequency sweep of the inverter chains from 10 to 250 MHz, with its plot."""
 
 import argparse
+import math
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -22,6 +23,7 @@ REPORT = ROOT / "doc" / "reports" / "supply_noise_sweep.md"
 PLOT = ROOT / "doc" / "reports" / "supply_noise_sweep.png"
 GENERATOR = "pulse_rails/noise/sweep.py (make noise-sweep, python -m pulse_rails.noise.sweep)"
 MEGAHERTZ = (10, 20, 50, 100, 150, 200, 250)
+STRETCH_RATIO = 0.5
 
 
 @dataclass
@@ -77,7 +79,9 @@ def plot(points, corners, path):
     energy_axes.set_ylabel("energy per cycle (fJ)")
     energy_axes.set_ylim(bottom=0)
     energy_axes.legend(fontsize=8)
-    ratio_axes.axhline(0.5, color="grey", linewidth=0.8, linestyle=":")
+    ratio_axes.axhline(STRETCH_RATIO, color="grey", linewidth=0.8, linestyle=":")
+    ratio_axes.text(MEGAHERTZ[-1], STRETCH_RATIO, "stretch goal ", fontsize=7, color="grey", ha="right", va="bottom")
+    ratio_axes.set_ylim(bottom=0)
     ratio_axes.set_ylabel("adiabatic over CMOS")
     ratio_axes.set_xlabel("frequency (MHz)")
     ratio_axes.set_xscale("log")
@@ -114,7 +118,30 @@ def write(points, path=REPORT, picture=PLOT):
         lines.append(f"| {point.corner} | {point.megahertz:g} | {fixed(point.adiabatic_energy * 1e15)} | "
                      f"{fixed(point.cmos_energy * 1e15)} | {fixed(point.ratio, 3)} | {fixed(point.error_pct, 4)} | "
                      f"{fixed(point.clock_didt / bench.MA_PER_NS, 4)} | {fixed(point.cmos_didt / bench.MA_PER_NS, 3)} |")
+    lines += ["", *crossing_sentences(points)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def crossing(points):
+    """Frequency at which the ratio passes 1, interpolated in log frequency, or None."""
+    done = sorted((point for point in points if point.failure is None), key=lambda point: point.megahertz)
+    for before, after in zip(done, done[1:]):
+        if (before.ratio - 1) * (after.ratio - 1) <= 0 and before.ratio != after.ratio:
+            share = (1 - before.ratio) / (after.ratio - before.ratio)
+            return math.exp(math.log(before.megahertz) + share * math.log(after.megahertz / before.megahertz))
+    return None
+
+
+def crossing_sentences(points):
+    sentences = []
+    for corner in dict.fromkeys(point.corner for point in points):
+        frequency = crossing([point for point in points if point.corner == corner])
+        if frequency is None:
+            sentences.append(f"At {corner} the ratio does not pass 1 inside the sweep.")
+        else:
+            sentences.append(f"At {corner} the adiabatic chain draws less than the static one below about "
+                             f"{frequency:.0f} MHz.")
+    return [" ".join(sentences)] if sentences else []
 
 
 def fixed(value, places=2):
