@@ -263,8 +263,9 @@ def write(results, failures, corners, path=REPORT):
         "## Hand estimates",
         "",
         "The hand estimate of review R8 is the residue plus 2 (RC/t) C V^2 for one charge and one "
-        "recovery, with t the ramp time (a quarter of the period, as in the thesis's equation 1.1 for "
-        "the time to charge) and C and the residue from the mean row above. R is the on-resistance of "
+        "recovery. t is the time to charge of equation 1.1 of the thesis on adiabatic logic (section "
+        "1.4.2), here the ramp of a quarter period, and C and the residue come from the mean row above. "
+        "R is the on-resistance of "
         "the latch PMOS in the extracted inverter, from an operating point with PC at VDD, the PMOS gate "
         f"at VSS and {losses.PROBE_VOLTS * 1e3:g} mV across it. For the static chain, every node rises in "
         "every other period and draws C V^2 when it does, with C the 10 fF load plus the input "

@@ -34,7 +34,7 @@ Each supply current is resampled on a 10 ps grid and smoothed by a 50 ps moving 
 | adder | typ_1p20V_25C | 50 | 0.0550 | 0.0535 | 0.0529 | 0.0669 | 0.0080 | 2.9577 | 0.158 |
 | adder | slow_1p08V_125C | 50 | 0.0506 | 0.0497 | 0.0494 | 0.0565 | 0.0049 | 1.6619 | 0.127 |
 
-At typ_1p20V_25C and 50 MHz the steepest power clock changes its current 103 times slower than the static chain's VDD. At slow_1p08V_125C and 50 MHz the steepest power clock changes its current 74 times slower than the static chain's VDD.
+At typ_1p20V_25C and 50 MHz the static chain's VDD reaches 103 times the peak di/dt of the steepest power clock. At slow_1p08V_125C and 50 MHz the static chain's VDD reaches 74 times the peak di/dt of the steepest power clock.
 
 ## Where the inverter's energy goes
 
@@ -65,7 +65,7 @@ Each stage's losses are read from the raw vectors over one cycle of its clock. C
 
 ## Hand estimates
 
-The hand estimate of review R8 is the residue plus 2 (RC/t) C V^2 for one charge and one recovery, with t the ramp time (a quarter of the period, as in the thesis's equation 1.1 for the time to charge) and C and the residue from the mean row above. R is the on-resistance of the latch PMOS in the extracted inverter, from an operating point with PC at VDD, the PMOS gate at VSS and 50 mV across it. For the static chain, every node rises in every other period and draws C V^2 when it does, with C the 10 fF load plus the input capacitance of sg13g2_inv_1 in the kit's Liberty of the corner (the last node carries the load alone).
+The hand estimate of review R8 is the residue plus 2 (RC/t) C V^2 for one charge and one recovery. t is the time to charge of equation 1.1 of the thesis on adiabatic logic (section 1.4.2), here the ramp of a quarter period, and C and the residue come from the mean row above. R is the on-resistance of the latch PMOS in the extracted inverter, from an operating point with PC at VDD, the PMOS gate at VSS and 50 mV across it. For the static chain, every node rises in every other period and draws C V^2 when it does, with C the 10 fF load plus the input capacitance of sg13g2_inv_1 in the kit's Liberty of the corner (the last node carries the load alone).
 
 | corner | frequency (MHz) | R (kOhm) | simulated per gate (fJ) | hand estimate per gate (fJ) | simulated over hand | within 1.5 | CMOS simulated (fJ) | CMOS hand estimate (fJ) | CMOS simulated over hand |
 |---|---|---|---|---|---|---|---|---|---|
