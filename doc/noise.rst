@@ -218,7 +218,7 @@ netlists in build/extracted/, and works in build/noise/bench/CORNER/:
 corners at 50 and 10 MHz and the MUX2 and adder chains at 50 MHz, each with
 its half-step rerun, and writes doc/reports/supply_noise.md with the
 energies, the ratios, the di/dt, the split and the hand estimates. It runs
-two ngspice sessions at a time (``--jobs``) and took about 6.5 minutes.
+two ngspice sessions at a time (``--jobs``) and took 6 to 7 minutes here.
 ``make noise-sweep`` (python -m pulse_rails.noise.sweep) runs the inverter
 chains at both corners from 10 to 250 MHz at the 9 ps step alone, and writes
 doc/reports/supply_noise_sweep.md and its plot
