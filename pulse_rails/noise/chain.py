@@ -53,7 +53,6 @@ class Design:
     reference_out: str = "Y"
     reference_outputs: tuple = ("Y",)
     reference_sides: dict = field(default_factory=dict)
-    reference_ports: tuple = ()  # port order of a deck-defined counterpart
     definition: tuple = ()
     kit_cells: tuple = ("sg13g2_inv_1",)
 
@@ -64,7 +63,7 @@ class Design:
         return self.reference
 
 
-# Yosys maps a one-bit adder onto two xor2, an and2 and an a21o of the kit (doc/cells.rst).
+# the kit cells that Yosys maps a one-bit adder onto (doc/cells.rst), wired as propagate, sum, generate and carry
 KIT_ADDER = (
     ".subckt kit_fa A B CI S CO VDD VSS",
     "Xpropagate P A B VDD VSS sg13g2_xor2_1",
@@ -81,8 +80,7 @@ DESIGNS = {
                    reference_sides={"S": 0, "A1": 0}, kit_cells=("sg13g2_mux2_1",)),
     "adder": Design("adder", "pr_2n2n2p_fa_1", "CI", "CO", "follow", sides={"A": 1, "B": 0},
                     reference="kit_fa", reference_in="CI", reference_out="CO", reference_outputs=("S", "CO"),
-                    reference_sides={"A": 1, "B": 0}, reference_ports=("A", "B", "CI", "S", "CO", "VDD", "VSS"),
-                    definition=KIT_ADDER, kit_cells=("sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1")),
+                    reference_sides={"A": 1, "B": 0}, definition=KIT_ADDER, kit_cells=("sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1")),
 }
 
 

@@ -25,7 +25,7 @@ Other targets: `make update-views` copies the views just built over the committe
 
 The library is signed off by `signoff`, a tool that the project needs and that comes with the machine (`signoff help`). signoff/pulse_rails.toml configures it, and signoff/pulse_rails.limits.toml is an equal copy of the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. That file also lists every cell, deck, fault and study of the requirements that is not built yet, so no release can be made while it holds a row.
 
-Logic cells are judged in static mode. PC is a bias port held at VDD, each dual-rail input pair switches together, and the cell must then behave as its static function. Behaviour around the power clock is judged by our own four-phase bench (doc/fourphase.rst), and the static-flip bench holds every cell's flip with PC at VDD. Both run under `signoff run` as [[bench]] entries at each locked corner.
+Logic cells are judged in static mode. PC is a bias port held at VDD, each dual-rail input pair switches together, and the cell must then behave as its static function. Behaviour around the power clock is judged by our own four-phase bench (doc/fourphase.rst), and the static-flip bench holds every cell's flip with PC at VDD. Both run under `signoff run` as [[bench]] entries at each locked corner. So does the chain bench of the supply-noise study (doc/noise.rst), which sets four 2N-2N2P inverters on PC0 to PC3 against four sg13g2_inv_1.
 
 ## Tools and packages
 
