@@ -174,7 +174,7 @@ MUX2 and adder chains
 ---------------------
 
 The report adds two more pairs of chains in the same session layout, at
-50 MHz only, because the adder's pair takes about 3.5 minutes with its
+50 MHz only, because the adder's pair takes 3 to 4 minutes with its
 half-step rerun.
 
 .. list-table::
