@@ -189,8 +189,12 @@ lands, and the last column names the part that will build it.
        same alternating data, and the residue, the adiabatic loss and the
        crowbar loss are given apart.
      - A hand estimate (residue plus 2 RC/T x CV^2) against the simulated
-       energy per gate, within a factor of 1.5. Built by the supply-noise
-       study (pending).
+       energy per gate, within a factor of 1.5. The supply-noise study
+       (doc/noise.rst) misses it: the chain's inverters draw 3.24 to 3.66
+       times the estimate, because the latch PMOS turns on late in evaluate
+       and the estimate has no term for that loss. The comparison stays in
+       tests/test_noise.py as an expected failure, and the miss stands in
+       signoff/pending as study:energy_hand_estimate.
    * - R9
      - The same chain at 50 MHz run with a 20 ps and a 2 ps step. Peak di/dt
        on PC0 goes from 1.2e5 to 7.8e5 A/s and on the CMOS chain's VDD from
@@ -202,9 +206,10 @@ lands, and the last column names the part that will build it.
      - di/dt is taken over a stated bandwidth (resampled to a 10 ps grid
        and smoothed over 50 ps) and printed beside that bandwidth. The
        sources get rounded corners or a source resistance.
-     - The bench rerun at half the maximum step, where every peak di/dt
-       must move by less than 5%. Built by the supply-noise study
-       (pending).
+     - The chain bench rerun at half its maximum step, where every peak
+       di/dt must move by less than 5%, judged by the spec row
+       didt_half_step (0.265% at typical and 0.158% at slow in the chain
+       bench of ``signoff run``).
 
 Second review
 -------------
