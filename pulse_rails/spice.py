@@ -13,6 +13,8 @@ LIMITS = ROOT / "signoff" / "pulse_rails.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 
 KIT = "ihp-sg13g2"
+# transistor corners of the library, each crossed with every locked supply and temperature
+PROCESSES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 MODELS = Path("libs.tech") / "ngspice" / "models" / "cornerMOSlv.lib"
 SPICEINIT = Path("libs.tech") / "ngspice" / ".spiceinit"
 
@@ -46,10 +48,31 @@ def locked_corners(limits=LIMITS):
         raise SpiceError(f"cannot read the corners of {limits}: {error}") from None
 
 
+def corner_name(process, vdd, temp):
+    return f"{PROCESSES[process]}_{vdd:.2f}V_{temp:g}C".replace(".", "p")
+
+
+def crossings(limits=LIMITS):
+    """Typical, slow and fast transistors at every supply and temperature of the locked corners.
+
+    The locked corners are among them under their own names.
+    """
+    locked = locked_corners(limits)
+    for entry in locked:
+        if entry.process not in PROCESSES or corner_name(entry.process, entry.vdd, entry.temp) != entry.name:
+            raise SpiceError(f"locked corner {entry.name} does not follow the names of the crossings")
+    supplies = sorted({entry.vdd for entry in locked})
+    temperatures = sorted({entry.temp for entry in locked})
+    return tuple(Corner(corner_name(process, vdd, temp), process, vdd, temp)
+                 for process in PROCESSES for vdd in supplies for temp in temperatures)
+
+
 def corner(name, limits=LIMITS):
-    known = {entry.name: entry for entry in locked_corners(limits)}
+    """A locked corner, or another crossing of the library's corners."""
+    known = {entry.name: entry for entry in crossings(limits)}
     if name not in known:
-        raise SpiceError(f"corner {name} is not in {Path(limits).name} ({', '.join(known)})")
+        raise SpiceError(f"corner {name} is not in {Path(limits).name} or among its crossings "
+                         f"({', '.join(known)})")
     return known[name]
 
 

@@ -64,3 +64,19 @@ def test_missing_simulator_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("* nothing\n.end\n")
     with pytest.raises(SpiceError, match="not found"):
         spice.run(tmp_path, "deck.sp", simulator=str(tmp_path / "no-ngspice"))
+
+
+def test_crossings_hold_the_locked_corners():
+    crossings = spice.crossings()
+    assert len(crossings) == 12
+    assert len({corner.name for corner in crossings}) == 12
+    assert set(spice.locked_corners()) <= set(crossings)
+    assert spice.corner("slow_1p08V_25C") == spice.Corner("slow_1p08V_25C", "ss", 1.08, 25)
+    assert spice.corner("fast_1p20V_125C").process == "ff"
+
+
+def test_locked_corner_with_another_name_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[corner]]\nname = 'nokit_corner'\nprocess = 'tt'\nvdd = 1.2\ntemp = 25\n")
+    with pytest.raises(SpiceError, match="nokit_corner"):
+        spice.crossings(limits)
