@@ -164,18 +164,18 @@ same lines. The utilisation counts gates and taps over the core area.
    * - figure
      - value
    * - cells
-     - 4 pr_2n2n2p_fa_1, 4 pr_pfal_mux2_1, 38 pr_2n2n2p_inv_1, 18 pr_tap_1,
-       101 pr_fill_4, 27 pr_fill_2, 18 pr_fill_1
+     - 4 pr_2n2n2p_fa_1, 4 pr_pfal_mux2_1, 38 pr_2n2n2p_inv_1, 24 pr_tap_1,
+       121 pr_fill_4, 30 pr_fill_2, 28 pr_fill_1
    * - rows
-     - 6 of 150 sites
+     - 6 of 175 sites
    * - core
-     - 72 x 45.36 um, 3265.92 um2
+     - 84 x 45.36 um, 3810.24 um2
    * - utilisation
-     - 47.1%
+     - 45.5%
    * - wire length
-     - 1808 um, with 334 vias
+     - 1868 um, with 323 vias
    * - place, route and stream time
-     - 0.2 s, 6.3 s and under 0.1 s
+     - 0.6 s, 12.0 s and under 0.1 s
 
 .. list-table:: Gates by row
    :header-rows: 1

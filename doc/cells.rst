@@ -34,8 +34,8 @@ Every cell is one row high (7.56 um) and a whole number of 0.48 um sites wide. D
    * - pr_2n2n2p_inv_1
      - Y = !A
      - A A_N Y Y_N
-     - 6
-     - 21.773
+     - 7
+     - 25.402
    * - pr_pfal_mux2_1
      - Y = S ? B : A
      - A A_N B B_N S S_N Y Y_N
@@ -44,10 +44,10 @@ Every cell is one row high (7.56 um) and a whole number of 0.48 um sites wide. D
    * - pr_2n2n2p_fa_1
      - S = A ^ B ^ CI, CO = maj(A, B, CI)
      - A A_N B B_N CI CI_N S S_N CO CO_N
-     - 28
-     - 101.61
+     - 29
+     - 105.24
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails.toml`` on the commit that added each row. Pin capacitances, delays and energies are in the Liberty files, and doc/characterisation.rst explains how they are made.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/pulse_rails.toml`` on the commit that last redrew each cell. Pin capacitances, delays and energies are in the Liberty files, and doc/characterisation.rst explains how they are made.
 
 2N-2N2P inverter
 ----------------
@@ -72,13 +72,13 @@ The inverter is the circuit of the thesis on adiabatic logic for low-power integ
      - Y_N
      - PC
      - VDD
-     - 0.30/0.13
+     - 0.80/0.30
    * - XP2
      - Y_N
      - Y
      - PC
      - VDD
-     - 0.30/0.13
+     - 0.80/0.30
    * - XN1
      - Y
      - Y_N
@@ -104,12 +104,16 @@ The inverter is the circuit of the thesis on adiabatic logic for low-power integ
      - VSS
      - 0.30/0.13
 
-Every device is 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
+The NMOS are 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The latch PMOS are 0.80/0.30 um. A narrower PMOS has a higher threshold, and with its bulk on VDD it then stops the rail that was high above VDD/2 after recover on slow silicon at 1.08 V and 25 C (doc/fourphase.rst). The long channel keeps the wide PMOS weak enough for the tree to flip the latch with PC held at VDD.
+
+The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly, which widens from 0.13 to 0.30 um 0.18 um below the PMOS Activ. Each PMOS node has two contacts, one at each edge of the 0.80 um strip. The contacts beside a 0.30 um gate stand 0.34 um from its centre, so the latch columns are wider than the tree columns and the cell takes 7 sites. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. Y and Y_N take their pins on the pin columns inside the latch, because the outer columns come too close to the VSS contacts. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
 
 In four-phase operation an output must not carry more than the largest load
-at which both rails are back below VDD/2 after recover at every corner
-(doc/reports/fourphase_load.md, from ``make fourphase-load``). Static mode has
-no such limit inside the Liberty tables.
+at which both rails are back below VDD/2 after recover at every corner. The
+corners are the crossings of typical, slow and fast transistors with 1.08 and
+1.2 V and 25 and 125 C, and doc/reports/fourphase_load.md (``make
+fourphase-load``) gives the limit at each of them. Slow silicon at 1.08 V and
+25 C sets it. Static mode has no such limit inside the Liberty tables.
 
 .. list-table:: Pins of pr_2n2n2p_inv_1, capacitance from the committed Liberty (make lib)
    :header-rows: 1
@@ -120,10 +124,10 @@ no such limit inside the Liberty tables.
      - capacitance, slow (fF)
    * - A, A_N
      - input
-     - 0.913
-     - 0.888
+     - 0.858
+     - 0.833
    * - Y, Y_N
-     - output, at most 16 fF in four-phase operation, 50 fF in static mode
+     - output, at most 23.2 fF in four-phase operation, 50 fF in static mode
      -
      -
    * - PC
@@ -238,7 +242,7 @@ The strip is 5.46 um long between the outer Activ edges, and with half of Act.b 
      -
      -
 
-The MUX2 fails the four-phase bench at the slow corner even with 1 fF on each output, so it has no four-phase load limit yet (doc/fourphase.rst). A data input drives one 3 um gate and a select input two. In the extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) the wiring capacitors on each net add up to 1.17 fF on S and 1.39 fF on S_N, whose poly runs around the outside of S's, and to 2.04 and 2.03 fF on Y and Y_N. A data pin's charge depends on the other inputs by more than a factor of two, and the Liberty gives the largest over every state of the other inputs (doc/characterisation.rst).
+The MUX2 fails the four-phase bench even with 1 fF on each output at the slow corner and at the crossings slow_1p08V_25C, slow_1p20V_25C and typ_1p08V_25C, so it has no four-phase load limit yet (doc/fourphase.rst). A data input drives one 3 um gate and a select input two. In the extracted netlist (build/extracted/pr_pfal_mux2_1.spice, from ``signoff extract``) the wiring capacitors on each net add up to 1.17 fF on S and 1.39 fF on S_N, whose poly runs around the outside of S's, and to 2.04 and 2.03 fF on Y and Y_N. A data pin's charge depends on the other inputs by more than a factor of two, and the Liberty gives the largest over every state of the other inputs (doc/characterisation.rst).
 
 The table sets the MUX2 beside the kit's static CMOS multiplexer. Our delays are those of static mode, with PC held at VDD (doc/characterisation.rst).
 
@@ -283,7 +287,7 @@ The full adder is two 2N-2N2P gates on one PC, the sum and the carry of the thes
    * - XP1 to XP4
      - latch PMOS of S and CO, sources on PC, bulks on VDD
      - S, S_N, CO, CO_N
-     - 0.30/0.13
+     - 0.80/0.30
    * - XN1 to XN4
      - latch NMOS of S and CO
      - S, S_N, CO, CO_N
@@ -291,25 +295,25 @@ The full adder is two 2N-2N2P gates on one PC, the sum and the carry of the thes
    * - XN5 to XN12
      - tree on S, to VSS when A ^ B ^ CI is 0
      - A, A_N, B, B_N, CI, CI_N
-     - 0.50/0.13
+     - 0.60/0.13
    * - XN13 to XN20
      - tree on S_N, to VSS when A ^ B ^ CI is 1
      - A, A_N, B, B_N, CI, CI_N
-     - 0.50/0.13
+     - 0.60/0.13
    * - XN21 to XN25
      - tree on CO_N, A.B + CI.(A + B)
      - A, B, CI
-     - 0.50/0.13
+     - 0.60/0.13
    * - XN26 to XN30
      - tree on CO, the same of the complements
      - A_N, B_N, CI_N
-     - 0.50/0.13
+     - 0.60/0.13
 
-The sum latch stands at the left end of the cell and the carry latch at the right end. Each is drawn like the inverter's latch, with the NMOS at the bottom, the PMOS on top on the same poly and the PC stack between them, but its NMOS Activ narrows to 0.15 um under the gates and its contacts keep Gat.d from them. The tree on S lies in a row from 3.81 to 4.31 um and the tree on S_N in a row from 1.00 to 1.50 um, and each of their eight poly lines is a gate in both rows. The carry trees lie on the right, where the A and B devices of each carry output's A.B path stand over the A and B devices of its CI branch on shared poly lines. Every input gate is contacted on one of six Metal1 rails above the trees, from 5.215 to 7.04 um, and the input pins are pads on these rails.
+The sum latch stands at the left end of the cell and the carry latch at the right end. Each is drawn like the inverter's latch, with the NMOS at the bottom, the 0.80/0.30 um PMOS on top on the same poly and the PC stack between them, but its NMOS Activ narrows to 0.15 um under the gates and its contacts keep Gat.d from them. The tree on S lies in a row from 3.71 to 4.31 um and the tree on S_N in a row from 0.95 to 1.55 um, and each of their eight poly lines is a gate in both rows. The carry trees lie on the right, where the A and B devices of each carry output's A.B path stand over the A and B devices of its CI branch on shared poly lines. Every input gate is contacted on one of six Metal1 rails above the trees, from 5.215 to 7.04 um, and the input pins are pads on these rails.
 
 A sum tree whose output must reach its latch and whose VSS must reach the rail cannot be wired in one layer. Each sum tree therefore has wiring on both sides of its row, and one Metal1 line of each crosses a device of its own tree, whose contacts stand 0.68 um apart for it. Each latch takes the rail on its far side through a poly stub under the near one.
 
-The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan contacts the lower row's gates on rails between the two rows, where they would cross the VSS of the upper row and the wires from the sum trees to their single devices, and Metal2 is kept for the PC stack. The drawn cell puts the rails above the trees instead, which needs every lower gate under an upper gate of the same input, and moves the latches to the ends.
+The cell is 29 sites wide, seven more than the plan in doc/template.rst. The plan contacts the lower row's gates on rails between the two rows, where they would cross the VSS of the upper row and the wires from the sum trees to their single devices, and Metal2 is kept for the PC stack. The drawn cell puts the rails above the trees instead, which needs every lower gate under an upper gate of the same input, and moves the latches to the ends.
 
 .. list-table:: Pins of pr_2n2n2p_fa_1, capacitance from the committed Liberty (make lib)
    :header-rows: 1
@@ -320,22 +324,22 @@ The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan 
      - capacitance, slow (fF)
    * - A, A_N
      - input
-     - 6.218, 6.392
-     - 6.059, 6.233
+     - 6.804, 6.976
+     - 6.616, 6.787
    * - B, B_N
      - input
-     - 8.421, 9.220
-     - 8.237, 9.036
+     - 9.119, 9.903
+     - 8.901, 9.683
    * - CI, CI_N
      - input
-     - 5.240, 5.965
-     - 5.153, 5.876
+     - 5.603, 6.289
+     - 5.498, 6.182
    * - S, S_N
-     - output, at most 50 fF in static mode, 15.2 fF in four-phase operation
+     - output, at most 50 fF in static mode, 21.6 fF in four-phase operation
      -
      -
    * - CO, CO_N
-     - output, at most 50 fF in static mode, 15.2 fF in four-phase operation
+     - output, at most 50 fF in static mode, 21.6 fF in four-phase operation
      -
      -
    * - PC
@@ -343,7 +347,7 @@ The cell is 28 sites wide, six more than the plan in doc/template.rst. The plan 
      -
      -
 
-The static-mode limits are the typical Liberty's ``max_capacitance``, and the four-phase limit is the slow corner's row of doc/reports/fourphase_load.md (``make fourphase-load``).
+The static-mode limits are the typical Liberty's ``max_capacitance``, and the four-phase limit is the least over every crossing in doc/reports/fourphase_load.md (``make fourphase-load``), 21.67 fF at slow_1p08V_25C.
 
 .. list-table:: Results of pr_2n2n2p_fa_1
    :header-rows: 1
@@ -353,27 +357,27 @@ The static-mode limits are the typical Liberty's ``max_capacitance``, and the fo
      - slow
      - source
    * - delay from A to S, rise and fall (ns)
-     - 1.179, 0.612
-     - 2.039, 1.019
+     - 1.116, 0.583
+     - 1.951, 1.065
      - committed Liberty, 0.5 ns input slew and 10 fF
    * - delay from A to CO, rise and fall (ns)
-     - 0.765, 0.419
-     - 1.133, 0.529
+     - 0.756, 0.411
+     - 1.101, 0.525
      - committed Liberty, 0.5 ns input slew and 10 fF
    * - longest static flip (ns)
-     - 0.805
-     - 1.162
+     - 0.889
+     - 1.329
      - static-flip bench
    * - four-phase samples that disagree with the model
      - 0 of 520
      - 0 of 520
      - four-phase bench, 10 fF on each output rail
    * - worst four-phase margin (mV)
-     - 71.2
-     - 22.8
+     - 98.0
+     - 80.6
      - four-phase bench, 10 fF on each output rail
 
-The bench figures are those of ``.venv/bin/python -m pulse_rails.benches.static_flip --cell pr_2n2n2p_fa_1 --corner CORNER`` and ``.venv/bin/python -m pulse_rails.benches.fourphase --cell pr_2n2n2p_fa_1 --corner CORNER`` on the extracted netlist, which ``signoff run`` repeats. The adder was first drawn with 0.30 um trees and 0.15 um latch PMOS, as planned. It then left 0.552 V on both outputs after recover at the slow corner, above VDD/2 (0.540 V), and 130 of its 520 four-phase samples disagreed (finding T2 of the third review). The latch PMOS is now 0.30 um wide, which returns the charge in time, and the trees 0.50 um, which the three-high stack needs to flip that latch with PC held at VDD. The wider trees also made the sum's static-mode delay four times shorter, at about 20% more input capacitance.
+The bench figures are those of ``.venv/bin/python -m pulse_rails.benches.static_flip --cell pr_2n2n2p_fa_1 --corner CORNER`` and ``.venv/bin/python -m pulse_rails.benches.fourphase --cell pr_2n2n2p_fa_1 --corner CORNER`` on the extracted netlist, which ``signoff run`` repeats. The adder has the inverter's 0.80/0.30 um latch PMOS, for the same reason. Against it the three-high stack flips the latch with PC held at VDD from 0.5 um at both locked corners (doc/reports/static_flip_sizing.md), and the trees are 0.6 um so that it also flips on slow silicon at 25 C, in 1.64 ns at slow_1p08V_25C. At that crossing the adder agrees with its model in four-phase operation with 37.5 mV to spare (doc/fourphase.rst).
 
 Yosys maps a one-bit full adder (``assign {co, s} = a + b + ci``) onto two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1 of the kit, with ``read_verilog``, ``synth``, ``abc -liberty`` and ``stat -liberty`` on the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The kit's input loads below are the ``capacitance`` of the pins that each input drives in that mapping, from the same Liberty. Our loads are those of both rails of a pair at the typical corner, since the two rails switch together.
 
@@ -384,19 +388,19 @@ Yosys maps a one-bit full adder (``assign {co, s} = a + b + ci``) onto two sg13g
      - pr_2n2n2p_fa_1
      - kit cells
    * - area (um2)
-     - 101.61
+     - 105.24
      - 50.80
    * - load on A (fF)
-     - 12.61
+     - 13.78
      - 8.29 (xor2 A, and2 A)
    * - load on B (fF)
-     - 17.64
+     - 19.02
      - 8.46 (a21o A1, xor2 A)
    * - load on CI (fF)
-     - 11.21
+     - 11.89
      - 7.67 (and2 B, xor2 B)
 
-The adder takes twice the area of the kit's mapping, and its B pair loads its driver twice as much, because each B rail drives six gates, against four for each A rail and three for each CI rail.
+The adder takes about twice the area of the kit's mapping, and its B pair loads its driver more than twice as much, because each B rail drives six gates, against four for each A rail and three for each CI rail.
 
 Cells not drawn yet
 -------------------

@@ -133,7 +133,7 @@ pr_2n2n2p_inv_1
 ---------------
 
 The figures come from the committed Liberty files, which ``make lib`` wrote
-on the commit that added this page. Delays and slews are for arcs from A, at
+on the commit that gave the inverter its 0.80/0.30 um latch PMOS. Delays and slews are for arcs from A, at
 two points of each table.
 
 .. list-table::
@@ -143,39 +143,39 @@ two points of each table.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - Y rise delay, 0.1 ns and 5 fF (ns)
-     - 0.304
-     - 0.499
+     - 0.407
+     - 0.694
    * - Y fall delay, 0.1 ns and 5 fF (ns)
-     - 0.122
-     - 0.179
+     - 0.158
+     - 0.269
    * - Y rise delay, 0.5 ns and 10 fF (ns)
-     - 0.678
-     - 0.975
+     - 0.782
+     - 1.175
    * - Y fall delay, 0.5 ns and 10 fF (ns)
-     - 0.399
-     - 0.487
+     - 0.446
+     - 0.596
    * - Y rise slew, 0.5 ns and 10 fF (ns)
-     - 0.209
-     - 0.336
+     - 0.225
+     - 0.352
    * - Y fall slew, 0.5 ns and 10 fF (ns)
-     - 0.294
-     - 0.435
+     - 0.391
+     - 0.660
    * - input capacitance of A and A_N (fF)
-     - 0.913
-     - 0.888
+     - 0.858
+     - 0.833
    * - leakage (pW)
-     - 43.6
-     - 183.6
+     - 55.4
+     - 318.6
    * - energy of Y rising and Y_N falling, 0.1 ns and 5 fF (fJ)
-     - 17.6
-     - 14.9
+     - 15.5
+     - 14.0
 
 An output rises later than it falls, because the latch PMOS can pull one rail
 up only once the tree has pulled the other one down. Y_N has the same figures
 within 0.1%. Sign-off's ``arcs`` check simulated each table again at its own
-points in ``signoff run signoff/pulse_rails.toml`` and passed all 70 items,
-and tests/test_characterise.py checks one delay and one edge energy against a
-second ngspice run set up apart from the characteriser.
+points in ``signoff run signoff/pulse_rails.toml`` and passed all 46 items of
+the inverter, and tests/test_characterise.py checks one delay and one edge
+energy against a second ngspice run set up apart from the characteriser.
 
 Time and budget
 ---------------

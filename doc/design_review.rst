@@ -468,5 +468,132 @@ the four-phase bench judges the behaviour around the power clock.
 The four-phase bench itself first judged recover where PC had fallen to 10%
 of VDD. At the slow corner with 10 fF the inverter's high rail was still
 0.5 mV above VDD/2 there, because its PMOS still returns charge. Recover is
-judged at its end instead, and tests/test_fourphase.py keeps the 10% case as
-an expected failure (doc/fourphase.rst).
+judged at its end instead. With the 0.80/0.30 um latch PMOS of the next
+section the 10% sample agrees as well, and tests/test_fourphase.py runs it
+(doc/fourphase.rst).
+
+Slow silicon at 25 C
+--------------------
+
+The library's corners are the crossings of 1.08 and 1.2 V and 25 and 125 C
+with typical, slow and fast transistors, and sign-off runs the four-phase
+bench only at the two locked corners. Run at every crossing
+(tests/test_fourphase_crossings.py), the bench found the fault V1. A
+reviewer who had no part in the repair then read it and ran cases on it, and
+the rows after V1 are that reviewer's.
+
+.. list-table:: Findings at the crossings and of the review of the repair
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The extracted pr_2n2n2p_inv_1 and pr_2n2n2p_fa_1 in the four-phase
+       bench at slow_1p08V_25C with 10 fF a rail. 20 of 40 and 271 of 520
+       samples disagree (worst -30.7 and -34.7 mV). The rail that was high
+       stops at 0.571 V after recover against VDD/2 = 0.540 V and stays
+       above it through most of wait. Every hold sample agrees. The locked
+       slow corner at 125 C stops the same rail at 0.512 V.
+     - high
+     - Fixed. The latch PMOS, with its source on the falling PC and its
+       bulk on VDD, stops the rail at its threshold, which the narrow
+       0.30 um channel raises and which rises as the temperature falls.
+       Every 2N-2N2P latch PMOS is now 0.80/0.30 um, and the adder's trees
+       are 0.60 um so that its three-high stack still flips that latch with
+       PC at VDD on slow silicon at 25 C. The extracted cells agree at
+       every crossing (45.7 and 37.5 mV at slow_1p08V_25C) and flip at
+       every crossing. Their four-phase load limits are 23.20 and 21.67 fF.
+     - tests/test_fourphase_crossings.py, doc/reports/fourphase_load.md and
+       the static-flip bench with ``--corner`` at each crossing.
+
+The sizes were chosen from schematic runs of ``fourphase.run_cell`` and
+``static_flip.run_cell`` at slow_1p08V_25C with 10 fF a rail, on copies of
+spice/pr_2n2n2p_inv_1.spice and spice/pr_2n2n2p_fa_1.spice with the sizes
+below. The inverter's latch NMOS and tree stayed 0.30/0.13 um and the
+adder's latch NMOS 0.15/0.13 um. A settle time means the latch flipped with
+PC at VDD.
+
+.. list-table:: Attempts at slow_1p08V_25C, schematic netlists
+   :header-rows: 1
+
+   * - cell
+     - latch PMOS (um)
+     - trees (um)
+     - worst four-phase margin (mV)
+     - static flip
+   * - inverter
+     - 0.30/0.13
+     - 0.30
+     - -29.8 (16 disagree)
+     - 0.58 ns
+   * - inverter
+     - 0.30/0.20, 0.30/0.30, 0.30/0.50
+     - 0.30
+     - -18.0, -19.9, -38.3
+     - not run
+   * - inverter
+     - 0.60/0.13
+     - 0.30
+     - 15.0
+     - 1.28 ns
+   * - inverter
+     - 0.80/0.13
+     - 0.30
+     - 31.6
+     - no flip
+   * - inverter
+     - 1.00/0.13
+     - 0.60
+     - 43.4
+     - 0.69 ns
+   * - inverter
+     - 0.60/0.20, 0.60/0.30, 0.60/0.50
+     - 0.30
+     - 27.1, 26.2, 10.9
+     - not run, 0.70 ns, not run
+   * - inverter
+     - 1.00/0.20, 1.00/0.30, 1.00/0.50
+     - 0.30
+     - 57.7, 58.1, 44.6
+     - not run
+   * - inverter
+     - 0.80/0.30 (drawn)
+     - 0.30
+     - 43.8
+     - 0.82 ns
+   * - adder
+     - 0.30/0.13
+     - 0.50
+     - -30.9 (273 disagree)
+     - 0.87 ns
+   * - adder
+     - 0.60/0.13, 1.00/0.13
+     - 0.80, 1.20
+     - 9.4, 15.6
+     - 1.16 ns, 1.43 ns
+   * - adder
+     - 0.80/0.30
+     - 0.50
+     - 43.6
+     - no flip (flips at both locked corners)
+   * - adder
+     - 0.80/0.30 (drawn)
+     - 0.60
+     - 39.2
+     - 1.41 ns
+
+Width alone was enough for the inverter, but the adder then needed trees up
+to 1.2 um to flip the stronger PMOS and kept less than 16 mV. At 0.60 and
+1.00 um of width a 0.30 um channel gave 11 and 14 mV more than 0.13 um, and
+it keeps the PMOS weak in strong inversion, so the trees stay narrow. The repair cost the
+inverter one site (7) and the adder one (29). The inverter chain's energy at
+50 MHz and typical moved from 36.34 to 36.30 fJ (doc/reports/supply_noise.md).
+The adder's wiring is less balanced than before, 24.7% between S and S_N
+against 17.3%, which stands with U2 in signoff/pending. The loss split of the
+noise study now reads the PMOS gate coupling to PC as rail capacitance and
+gives a negative crowbar, which has a pending row of its own
+(study:loss_split).

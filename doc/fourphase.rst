@@ -170,16 +170,16 @@ Typical corner (typ_1p20V_25C, VDD/2 = 0.600 V):
 ====  =  =================  =================  =================  =================
 word  A  evaluate           hold               recover            wait
 ====  =  =================  =================  =================  =================
-0     0  0.0063 / 0.0002    1.2000 / -0.0001   0.5242 / -0.0023   0.4932 / 0.0020
-1     0  0.4743 / 0.0002    1.2000 / -0.0001   0.5242 / -0.0023   0.4932 / 0.0020
-2     0  0.4743 / 0.0002    1.2000 / -0.0001   0.5242 / -0.0023   0.4214 / -0.0047
-3     1  0.0002 / -0.0298   -0.0001 / 1.2000   -0.0023 / 0.5241   -0.0047 / 0.4214
-4     0  -0.0299 / 0.0002   1.2000 / -0.0001   0.5242 / -0.0023   0.4214 / -0.0047
-5     1  0.0002 / -0.0298   -0.0001 / 1.2000   -0.0023 / 0.5241   0.0020 / 0.4932
-6     1  0.0002 / 0.4744    -0.0001 / 1.2000   -0.0023 / 0.5241   0.0020 / 0.4932
-7     1  0.0002 / 0.4744    -0.0001 / 1.2000   -0.0023 / 0.5241   -0.0047 / 0.4214
-8     0  -0.0299 / 0.0002   1.2000 / -0.0001   0.5242 / -0.0023   0.4932 / 0.0020
-9     0  0.4743 / 0.0002    1.2000 / -0.0001   0.5242 / -0.0023   0.4905 / -0.0007
+0     0  0.0080 / 0.0004    1.2000 / -0.0001   0.4785 / -0.0101   0.4557 / 0.0013
+1     0  0.4442 / 0.0004    1.2000 / -0.0001   0.4785 / -0.0101   0.4557 / 0.0013
+2     0  0.4442 / 0.0004    1.2000 / -0.0001   0.4785 / -0.0101   0.3913 / -0.0094
+3     1  0.0004 / -0.0414   -0.0001 / 1.2000   -0.0100 / 0.4784   -0.0094 / 0.3913
+4     0  -0.0415 / 0.0004   1.2000 / -0.0001   0.4785 / -0.0101   0.3913 / -0.0094
+5     1  0.0004 / -0.0414   -0.0001 / 1.2000   -0.0100 / 0.4784   0.0013 / 0.4557
+6     1  0.0004 / 0.4442    -0.0001 / 1.2000   -0.0100 / 0.4784   0.0013 / 0.4557
+7     1  0.0004 / 0.4442    -0.0001 / 1.2000   -0.0100 / 0.4784   -0.0094 / 0.3913
+8     0  -0.0415 / 0.0004   1.2000 / -0.0001   0.4785 / -0.0101   0.4557 / 0.0013
+9     0  0.4442 / 0.0004    1.2000 / -0.0001   0.4785 / -0.0101   0.4531 / -0.0034
 ====  =  =================  =================  =================  =================
 
 Slow corner (slow_1p08V_125C, VDD/2 = 0.540 V):
@@ -187,21 +187,21 @@ Slow corner (slow_1p08V_125C, VDD/2 = 0.540 V):
 ====  =  =================  =================  =================  =================
 word  A  evaluate           hold               recover            wait
 ====  =  =================  =================  =================  =================
-0     0  0.0396 / 0.0002    1.0799 / -0.0001   0.5123 / -0.0033   0.4782 / 0.0029
-1     0  0.4561 / 0.0002    1.0799 / -0.0001   0.5123 / -0.0033   0.4782 / 0.0029
-2     0  0.4561 / 0.0002    1.0799 / -0.0001   0.5123 / -0.0033   0.4520 / -0.0021
-3     1  0.0002 / -0.0290   -0.0001 / 1.0799   -0.0033 / 0.5121   -0.0021 / 0.4520
-4     0  -0.0291 / 0.0002   1.0799 / -0.0001   0.5123 / -0.0033   0.4520 / -0.0021
-5     1  0.0002 / -0.0290   -0.0001 / 1.0799   -0.0033 / 0.5121   0.0029 / 0.4782
-6     1  0.0002 / 0.4562    -0.0001 / 1.0799   -0.0033 / 0.5121   0.0029 / 0.4782
-7     1  0.0002 / 0.4562    -0.0001 / 1.0799   -0.0033 / 0.5121   -0.0021 / 0.4520
-8     0  -0.0291 / 0.0002   1.0799 / -0.0001   0.5123 / -0.0033   0.4782 / 0.0029
-9     0  0.4561 / 0.0002    1.0799 / -0.0001   0.5123 / -0.0033   0.4755 / -0.0013
+0     0  0.0760 / 0.0006    1.0800 / -0.0001   0.4486 / -0.0167   0.4188 / -0.0022
+1     0  0.4039 / 0.0005    1.0800 / -0.0001   0.4486 / -0.0167   0.4188 / -0.0022
+2     0  0.4039 / 0.0005    1.0800 / -0.0001   0.4486 / -0.0167   0.3954 / -0.0111
+3     1  0.0005 / -0.0435   -0.0001 / 1.0800   -0.0165 / 0.4485   -0.0111 / 0.3954
+4     0  -0.0435 / 0.0006   1.0800 / -0.0001   0.4486 / -0.0167   0.3954 / -0.0111
+5     1  0.0005 / -0.0435   -0.0001 / 1.0800   -0.0165 / 0.4485   -0.0022 / 0.4188
+6     1  0.0005 / 0.4040    -0.0001 / 1.0800   -0.0165 / 0.4485   -0.0022 / 0.4188
+7     1  0.0005 / 0.4040    -0.0001 / 1.0800   -0.0165 / 0.4485   -0.0111 / 0.3954
+8     0  -0.0435 / 0.0006   1.0800 / -0.0001   0.4486 / -0.0167   0.4188 / -0.0022
+9     0  0.4039 / 0.0005    1.0800 / -0.0001   0.4486 / -0.0167   0.4160 / -0.0097
 ====  =  =================  =================  =================  =================
 
 The rail that was high keeps a residue after recover, because its PMOS turns
 off at about ``|Vtp|`` while PC goes on down. When the next word repeats, the
-residue lasts through wait into the next evaluate (0.474 V at typical, 0.456 V
+residue lasts through wait into the next evaluate (0.444 V at typical, 0.404 V
 at slow). When the word flips, the new input's tree discharges it during wait.
 
 .. list-table::
@@ -214,18 +214,18 @@ at slow). When the word flips, the new input's tree discharges it during wait.
      - wall time (s)
    * - typ_1p20V_25C
      - 40
-     - 75.8
+     - 121.5
      - 0
-     - 2.0
+     - 2.8
    * - slow_1p08V_125C
      - 40
-     - 27.7
+     - 91.4
      - 0
-     - 1.8
+     - 2.2
 
 Every sample agrees at both corners, and the tightest is the recover sample,
-where the residue is 0.524 V at typical and 0.512 V at slow. ``signoff sim
-signoff/pulse_rails.toml fourphase`` gives the same figures.
+where the residue is 0.479 V at typical and 0.449 V at slow. ``signoff run
+signoff/pulse_rails.toml`` runs the same bench at both corners.
 
 The fault ``verilog_combinational`` (tests/faults/verilog_combinational.patch)
 makes the model's outputs follow the inputs during hold. With null inputs it
@@ -233,16 +233,97 @@ then gives Y = 1 in every hold, so it disagrees in the hold samples of the
 four words with A = 1. The bench counts exactly those 4 disagreements, which
 tests/test_fourphase.py compares with the same count by hand.
 
+Every crossing
+--------------
+
+Sign-off runs the bench at the two locked corners. The library's corners
+are wider: typical, slow and fast transistors, each at 1.08 and 1.2 V and at
+25 and 125 C. ``spice.crossings()`` gives those twelve, named like the locked
+ones (slow_1p08V_25C, for example), and the bench's ``--corner`` takes any of
+them. tests/test_fourphase_crossings.py runs the bench on the extracted
+netlist of every logic cell at every crossing with 10 fF on each output rail,
+and each cell must agree everywhere. The MUX2's crossings that fail are listed
+misses there (see below).
+
+The residue is set by the latch PMOS. Its threshold rises as the temperature
+falls, and the body effect of its bulk on VDD raises it further, so slow
+silicon at 1.08 V and 25 C is the tightest crossing and not the locked slow
+corner at 125 C. A 0.30/0.13 um latch PMOS stopped the rail at about 0.57 V
+there, above VDD/2 (0.540 V). The 2N-2N2P cells therefore take a 0.80/0.30 um
+latch PMOS, whose wider channel lowers its threshold (doc/template.rst). The
+table gives the worst margin of each cell from the test's run at each
+crossing.
+
+.. list-table:: Worst margin in mV with 10 fF on each output rail
+   :header-rows: 1
+
+   * - crossing
+     - pr_2n2n2p_inv_1
+     - pr_2n2n2p_fa_1
+     - pr_pfal_mux2_1
+   * - typ_1p08V_25C
+     - 80.6
+     - 64.4
+     - -4.7 (5 disagree)
+   * - typ_1p08V_125C
+     - 127.7
+     - 112.7
+     - 55.6
+   * - typ_1p20V_25C
+     - 121.5
+     - 98.0
+     - 33.9
+   * - typ_1p20V_125C
+     - 167.8
+     - 148.1
+     - 94.0
+   * - slow_1p08V_25C
+     - 45.7
+     - 37.5
+     - -63.9 (162 disagree)
+   * - slow_1p08V_125C
+     - 91.4
+     - 80.6
+     - -7.6 (5 disagree)
+   * - slow_1p20V_25C
+     - 85.7
+     - 67.3
+     - -24.9 (11 disagree)
+   * - slow_1p20V_125C
+     - 130.8
+     - 111.4
+     - 29.9
+   * - fast_1p08V_25C
+     - 119.8
+     - 99.6
+     - 55.3
+   * - fast_1p08V_125C
+     - 167.7
+     - 154.1
+     - 121.7
+   * - fast_1p20V_25C
+     - 161.4
+     - 137.7
+     - 95.1
+   * - fast_1p20V_125C
+     - 208.4
+     - 192.3
+     - 161.1
+
+The run behind this table took 224 s on 8 cores, most of it in the 65-word
+runs of the adder and the MUX2.
+
 Residue and load
 ----------------
 
 The residue grows with the load on the rail, so the null margin at the end of
 recover shrinks as the load goes up. The architecture's 0.35 V comes from PC
 stepped to 0 V and a long wait. In four-phase operation at 50 MHz we see
-0.52 V at the typical corner with 10 fF. The table gives the worst null
+0.48 V at the typical corner with 10 fF. The table gives the worst null
 margin of the inverter in mV for other loads on each rail. It was made with
-the bench's ``LOAD_FF`` set to each value, reading the rails once where PC1
-has fallen to 10% of VDD in recover and once at the end of recover.
+``fourphase.run_cell`` at each load, reading the rails once where PC1 has
+fallen to 10% of VDD in recover (``RECOVER_LEVEL = 0.1``) and once at the end
+of recover.
 
 .. list-table::
    :header-rows: 1
@@ -257,59 +338,80 @@ has fallen to 10% of VDD in recover and once at the end of recover.
      - 20 fF
      - 30 fF
      - 40 fF
-   * - typical, PC at 10%
-     - 118.7
-     - 76.9
-     - 52.6
-     - 47.7
-     - 38.5
-     - 22.7
-     - 9.1
-     - -19.3
-     - -42.8
-   * - typical, PC at 0
-     - 142.0
-     - 102.6
-     - 80.3
-     - 75.8
-     - 67.5
-     - 53.2
-     - 41.0
-     - 15.6
-     - -5.5
-   * - slow, PC at 10%
-     - 80.0
-     - 32.5
+   * - typ_1p20V_25C, PC at 10%
+     - 167.9
+     - 125.6
+     - 101.0
+     - 96.0
+     - 86.8
+     - 70.9
+     - 57.2
+     - 28.7
      - 5.1
-     - -0.5
-     - -10.7
-     - -28.4
-     - -43.5
-     - -74.7
-     - -100.1
-   * - slow, PC at 0
-     - 104.5
-     - 58.7
-     - 32.9
-     - 27.7
-     - 18.2
-     - 1.9
-     - -12.0
-     - -40.7
-     - -64.1
+   * - typ_1p20V_25C, PC at 0
+     - 186.6
+     - 149.1
+     - 126.1
+     - 121.5
+     - 113.2
+     - 98.8
+     - 86.6
+     - 61.3
+     - 40.4
+   * - slow_1p08V_125C, PC at 10%
+     - 149.3
+     - 97.7
+     - 68.3
+     - 62.4
+     - 51.5
+     - 33.0
+     - 17.1
+     - -15.4
+     - -41.9
+   * - slow_1p08V_125C, PC at 0
+     - 178.9
+     - 125.8
+     - 97.1
+     - 91.4
+     - 81.2
+     - 63.7
+     - 49.0
+     - 19.0
+     - -5.4
+   * - slow_1p08V_25C, PC at 10%
+     - 106.7
+     - 55.3
+     - 28.6
+     - 23.4
+     - 14.0
+     - -2.0
+     - -15.4
+     - -42.9
+     - -65.2
+   * - slow_1p08V_25C, PC at 0
+     - 113.4
+     - 77.0
+     - 50.7
+     - 45.7
+     - 36.7
+     - 21.7
+     - 9.3
+     - -15.7
+     - -35.9
 
-The recover sample was first placed where PC1 has fallen to 10% of VDD. At
-the slow corner with 10 fF that reads 0.5405 V, 0.5 mV above VDD/2, in all ten
-words, because the PMOS is still returning charge there. We judge recover at
-its end instead, and tests/test_fourphase.py keeps the 10% case as an
-expected failure. Even the very end of recover fails at the slow corner from
-about 17 fF on each rail, while the characterisation loads go to 50 fF. The
-statement that both outputs are below VDD/2 during wait therefore holds only
-up to a load. ``make fourphase-load`` (python -m pulse_rails.study.fourphase_load)
-finds that load for every logic cell by bisecting the bench's load at each
-corner, and writes doc/reports/fourphase_load.md. For the inverter it found
-36.98 fF at the typical corner and 16.31 fF at the slow one, so the cell
-table limits the load on each output rail in four-phase operation to 16 fF.
+The bench judges recover at its end, once PC1 is back at VSS, because until
+then the PMOS of the high rail is still returning charge. With 10 fF the
+rails are below VDD/2 already where PC1 passes 10% of VDD, and
+tests/test_fourphase.py runs that sample at the slow corner too. Even the end
+of recover fails at slow_1p08V_25C from about 24 fF on each rail, while the
+characterisation loads go to 50 fF. The statement that both outputs are
+below VDD/2 during wait therefore holds only up to a load. ``make
+fourphase-load`` (python -m pulse_rails.study.fourphase_load) finds that load
+for every logic cell by bisecting the bench's load at every crossing, and
+writes doc/reports/fourphase_load.md. The inverter holds 23.20 fF and the
+adder 21.67 fF, both set by slow_1p08V_25C, so the cell table limits the
+load on each output rail in four-phase operation to 23.2 fF for the inverter
+and 21.6 fF for the adder.
 
 PFAL multiplexer
 ----------------
@@ -336,8 +438,11 @@ flipping the latch in static mode. The cell now has the size with the fewest
 disagreements that still flips within 10 ns at both corners: trees 3.0/0.13
 um, latch NMOS 0.15/0.50 um and latch PMOS 0.30/0.13 um.
 
-``make fourphase-load`` (doc/reports/fourphase_load.md) puts the MUX2's
-limit at 33.92 fF at the typical corner, and at the slow corner it fails even
-with 1 fF. The row fourphase_agreement therefore fails at the slow corner and
-stands on the pending list, with review finding T1, until the latch gets a
-way to discharge its outputs in wait.
+The same happens at three crossings at 25 C that sign-off does not run,
+slow_1p08V_25C, slow_1p20V_25C and typ_1p08V_25C (see "Every crossing"). The
+data in hold is right at every crossing, and only the null after recover
+fails. ``make fourphase-load`` (doc/reports/fourphase_load.md) puts the
+MUX2's limit at 33.92 fF at the typical corner, and at those four crossings
+it fails even with 1 fF. The row fourphase_agreement therefore fails at the
+slow corner and stands on the pending list, with review finding T1, until
+the latch gets a way to discharge its outputs in wait.

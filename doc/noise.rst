@@ -135,8 +135,11 @@ clock into three parts, from the raw vectors alone:
 - The residue is 0.5 C V^2, with V the high rail at the end of recover and C
   the charge that PC takes back in recover divided by the fall of that rail.
   Nothing but the latch PMOS conducts in recover, because the inputs are
-  null, so that charge belongs to the rail. The tree dumps the residue into
-  VSS when the data flips.
+  null, but PC's own capacitance also gives back charge as PC falls. The
+  0.80/0.30 um latch PMOS couples enough of it that C overstates the rail and
+  the crowbar, which is the rest, turns negative in
+  doc/reports/supply_noise.md. The tree dumps the residue into VSS when the
+  data flips.
 - The conduction loss is C times the slope of the high rail times the drop
   across the latch PMOS between PC and the rail, in evaluate and in recover.
   It contains the adiabatic RC loss.
@@ -146,7 +149,7 @@ clock into three parts, from the raw vectors alone:
 
 Conduction in evaluate turns out to be the largest part. In the typical run
 at 50 MHz the rising rail of stage 1 is still below 10 mV when PC passes
-0.60 V, and 0.36 V behind PC when PC reaches 0.90 V. The latch PMOS has its
+0.60 V, and 0.22 V behind PC when PC reaches 0.90 V. The latch PMOS has its
 bulk on VDD and its source on PC, so its threshold is highest just when it
 must start to conduct, and it then charges the rail far from adiabatically.
 

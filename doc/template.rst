@@ -148,12 +148,12 @@ overlaps ours, and its pSD starts at 7.74 um. The top row of a block has no
 row above it, so its NWell reaches 0.39 um past the core edge.
 
 A zone is room that a cell may use, not where it must put its devices. The
-inverter's 0.30 um devices sit at the bottom of each zone (NMOS 0.48 to 0.78
-um, PMOS 4.93 to 5.23 um). Its gate contacts lie in the NMOS zone above the
+inverter's devices sit at the bottom of each zone (NMOS 0.48 to 0.78 um,
+PMOS 4.93 to 5.73 um). Its gate contacts lie in the NMOS zone above the
 NMOS Activ, at y = 1.68 um for A and A_N and at 2.31 and 2.79 um for the
 cross-coupled gates, and keep well over Cnt.e from any Activ. The A and A_N
 pins span 1.39 to 1.97 um, and the Y and Y_N strips run from the NMOS drains
-up to the PMOS drains (0.50 to 5.21 um). The Via1 and Via2 stack that brings
+up to the upper PMOS drain contacts (0.50 to 5.71 um). The Via1 and Via2 stack that brings
 PC down from the track to the PMOS sources stands at the track's height.
 
 Power-clock track
@@ -327,7 +327,7 @@ tree share their lower nodes as in the thesis (n3 and n4 under S, n7 and n8
 under S_N). The tree on CO_N is A.B + CI.(A + B), that is maj(A, B, CI), and
 the tree on CO is the same function of the complements. The plan had tree
 devices of 0.30/0.13 um and latch devices of 0.15/0.13 um. The drawn adder has
-0.50 um trees and 0.30 um latch PMOS (see "Static-flip sizing").
+0.60 um trees and 0.80/0.30 um latch PMOS (see "Static-flip sizing").
 
 At 0.30 um two rows of devices fit in the NMOS zone, an upper row at the top
 of the zone and a lower row at its bottom, with the lower row's gate contacts
@@ -388,7 +388,7 @@ above the trees and over the PMOS zone, which holds only four small latch
 PMOS, are nearly free. So the template takes the height of two kit rows.
 
 The drawn pr_2n2n2p_fa_1 keeps this height but not these sticks. It contacts
-every input above the trees, puts the latches at the ends and is 28 sites
+every input above the trees, puts the latches at the ends and is 29 sites
 wide (doc/cells.rst).
 
 Static-flip sizing
@@ -417,15 +417,15 @@ input edges and the levels read 20 ns later.
      - Smallest tree that flips at both corners
    * - 2N-2N2P, one high (INV, BUF)
      - 0.30/0.13
-     - PMOS and NMOS 0.30/0.13
+     - PMOS 0.80/0.30, NMOS 0.30/0.13
      - 0.15 um
    * - 2N-2N2P, three high (full adder)
-     - 0.50/0.13
-     - PMOS 0.30/0.13, NMOS 0.15/0.13
-     - 0.30 um against a 0.15/0.13 latch, 0.50 um against this one
+     - 0.60/0.13
+     - PMOS 0.80/0.30, NMOS 0.15/0.13
+     - 0.50 um, and 0.60 um on slow silicon at 25 C
    * - ECRL
      - 0.30/0.13
-     - PMOS 0.30/0.13
+     - PMOS 0.80/0.30
      - not run yet
    * - PFAL (MUX2, two high)
      - 3.0/0.13
@@ -438,8 +438,7 @@ corner but not at the typical one, where Y stops near 0.52 V, and 3 um trees
 are needed. Lengthening the latch PMOS to 0.30 um lets 2 um trees flip at
 both corners, so PFAL cells take that latch. A 0.15 um latch device is
 narrower than a contacted diffusion (0.30 um), so its Activ narrows under
-the gate. The inverter keeps 0.30 um everywhere, which flips with a large
-margin.
+the gate.
 
 PFAL flips are slow. With latch PMOS 0.15/0.30 um and 2 um trees the study's
 MUX2 settles in 2.74 ns at the typical corner and 5.66 ns at the slow one,
@@ -461,22 +460,34 @@ operation at the typical corner and disagrees in 15 samples at the slow one.
 A wider latch PMOS (0.40 um) no longer flips at the slow corner with 3 um
 trees, and wider trees do not fit the NMOS zone as one finger.
 
-The full adder met the same limit with its 0.15/0.13 um latch PMOS, which
-left 0.552 V on both outputs after recover at the slow corner with 10 fF.
-2N-2N2P trees pull down to VSS, so they can win against a stronger PMOS by
-growing. With a 0.30/0.13 um latch PMOS and 0.50 um trees the extracted adder
-agrees with its model in four-phase operation at both corners (22.8 mV at the
-slow one) and flips in 1.16 ns at the slow corner (doc/cells.rst). The study ran every variant's smallest flipping width and
-the width below it again with 5 ns input edges, and none of the 56 points
-changed its outcome, so 1 ns edges do not flip a latch that slow edges would
-not.
+The latch PMOS of 2N-2N2P (and ECRL) cells sets the rail that was high after
+recover, which stops where the PMOS turns off. Its source is on the falling
+PC and its bulk on VDD, so its threshold carries a large body effect, and
+below about 0.6 um of width the narrow channel raises it further. It also
+rises as the temperature falls. With a 0.30/0.13 um PMOS the extracted
+inverter and adder stopped that rail at about 0.57 V on slow silicon at 1.08 V
+and 25 C, above VDD/2 (0.540 V), so their outputs were not null after
+recover. 2N-2N2P trees pull down to VSS, so they can win against a stronger
+PMOS by growing. The drawn cells take a 0.80/0.30 um latch PMOS. Its width
+brings the threshold down, and its long channel keeps it weak in strong
+inversion, so the inverter's 0.30 um tree still flips it and the adder's
+three-high stack needs 0.50 um at both locked corners. The adder's trees are
+0.60 um, because with 0.50 um its schematic did not flip on slow silicon at
+25 C (the runs are listed in doc/design_review.rst). The
+extracted cells then agree with their models in four-phase operation at every
+crossing of supply, temperature and transistor corner (doc/fourphase.rst)
+and flip at every one of them, the adder in 1.64 ns at slow_1p08V_25C.
+
+The study ran every variant's smallest flipping width and the width below it
+again with 5 ns input edges, and none of the 62 points changed its outcome,
+so 1 ns edges do not flip a latch that slow edges would not.
 
 The static-flip bench (pulse_rails/benches/static_flip.py) holds these sizes
 on the extracted netlists at every corner under sign-off. It steps each logic
 cell's input pairs through every flip of every output in both directions,
 each step held 20 ns after a 1 ns edge. The rows static_flip_settle (at most
 10 ns) and static_flip_level (within 10% of VDD) judge the worst step. The
-drawn inverter settles in 0.505 ns at the typical corner and 0.633 ns at the
+drawn inverter settles in 0.645 ns at the typical corner and 0.849 ns at the
 slow one, about 1.1 times the study's schematic figures.
 
 Tapless cells in sign-off

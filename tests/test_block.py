@@ -223,8 +223,9 @@ def test_gate_moved_by_one_site_leaves_a_gap_and_an_overlap(tmp_path):
     rows[2] = [cell if cell[0] != "g" else ("g", "pr_2n2n2p_inv_1", 21) for cell in rows[2]]
     problems = judge(rows, sites, [INVERTER], tmp_path=tmp_path)
     assert "row ROW_2 has no cell on sites 20 to 20" in problems
+    end = 20 + rows_case.WIDTHS["pr_2n2n2p_inv_1"]
     assert [problem for problem in problems if "overlaps" in problem] == \
-        [f"{next(name for name, _, site in rows[2] if site == 26)} overlaps its left neighbour in row ROW_2 at site 26"]
+        [f"{next(name for name, _, site in rows[2] if site == end)} overlaps its left neighbour in row ROW_2 at site {end}"]
 
 
 def judge_text(text, gates, tmp_path):

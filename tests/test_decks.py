@@ -13,6 +13,7 @@ from pulse_rails import decks
 from pulse_rails.decks import kit
 from pulse_rails.decks.__main__ import main
 from pulse_rails.layout.draw import Rules
+from pulse_rails.layout.kit import LATCH_PMOS_WIDTH
 from pulse_rails.layout.library import layout
 from pulse_rails.layout.row import edges
 
@@ -233,14 +234,15 @@ def test_library_between_taps_is_clean(tmp_path, capsys):
 
 
 def test_inverter_pc_strap_by_hand(tmp_path, capsys):
-    # VDD rail bottom 7.56 - 0.22 = 7.34 um; PC strap top at the PMOS source contact's
-    # landing, 4.93 + 0.15 + 0.08 + 0.05 = 5.21 um
+    # VDD rail bottom 7.56 - 0.22 = 7.34 um; PC strap top at the landing of the upper PMOS
+    # source contact, 4.93 + 0.80 - 0.15 + 0.08 + 0.05 = 5.71 um
     r = Rules()
     rail_bottom = r.row["height"] - r.row["rail_width"] // 2
-    strap_top = edges(r).pmos_bottom + (r["Cnt.a"] + 2 * r["Cnt.c"]) // 2 + r["Cnt.a"] // 2 + r["M1.c1"]
-    assert (rail_bottom - strap_top) == 2130
+    upper_contact = edges(r).pmos_bottom + LATCH_PMOS_WIDTH - (r["Cnt.a"] + 2 * r["Cnt.c"]) // 2
+    strap_top = upper_contact + r["Cnt.a"] // 2 + r["M1.c1"]
+    assert (rail_bottom - strap_top) == 1630
     main(["library", "--cell", "pr_2n2n2p_inv_1", "--deck", "rails", "--out", str(tmp_path)])
-    assert "closest power-clock Metal1 2.130 um from a rail" in capsys.readouterr().out
+    assert "closest power-clock Metal1 1.630 um from a rail" in capsys.readouterr().out
 
 
 def test_flipped_rows_share_the_vdd_rail():

@@ -222,8 +222,6 @@ def test_extracted_inverter_agrees_at_slow(tmp_path):
     assert read_figures(ran.stdout)["disagreements"] == 0, (tmp_path / "fourphase.log").read_text()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the slow corner with 10 fF the rail that was "
-                   "high is still 0.5 mV above VDD/2 while PC falls through 10% of VDD in recover")
 def test_recover_is_null_while_pc_is_at_ten_percent_slow(tmp_path, monkeypatch, capsys):
     extracted_inverter()
     monkeypatch.setattr(fourphase, "RECOVER_LEVEL", 0.1)

@@ -14,10 +14,7 @@ BUILD = fourphase.ROOT / "build" / "fourphase_crossings"
 
 # listed misses, each with its row in signoff/pending
 MUX2_NULL = "the MUX2's old high rail is above VDD/2 after recover (cell:pr_pfal_mux2_1)"
-RAIL_STOPS = "the rail that was high stops about 0.57 V after recover, above VDD/2"
 MISSES = {
-    ("pr_2n2n2p_inv_1", "slow_1p08V_25C"): RAIL_STOPS,
-    ("pr_2n2n2p_fa_1", "slow_1p08V_25C"): RAIL_STOPS,
     ("pr_pfal_mux2_1", "typ_1p08V_25C"): MUX2_NULL,
     ("pr_pfal_mux2_1", "slow_1p08V_25C"): MUX2_NULL,
     ("pr_pfal_mux2_1", "slow_1p08V_125C"): MUX2_NULL,

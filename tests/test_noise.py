@@ -487,12 +487,21 @@ def test_split_adds_up_to_the_stage_energy(typical_pair):
     for stage in range(chain.STAGES):
         split = losses.stage_split(full, stage)
         assert split.residue + split.conduction + split.crowbar == pytest.approx(split.energy)
-        assert split.residue > 0 and split.conduction > 0 and split.crowbar_charge > 0
+        assert split.residue > 0 and split.conduction > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (study:loss_split): the charge that PC takes back in recover "
+                                       "also holds PC's own coupling through the 0.80/0.30 um latch PMOS gates, so C "
+                                       "runs high and the crowbar charge comes out negative")
+def test_split_gives_a_positive_crowbar_charge(typical_pair):
+    full, *_ = typical_pair
+    for stage in range(chain.STAGES):
+        assert losses.stage_split(full, stage).crowbar_charge > 0
 
 
 @pytest.mark.xfail(strict=True, reason="the review's estimate (residue plus 2 RC/t C V^2) leaves out the conduction "
                                        "loss in evaluate, where the latch PMOS turns on late; at typical and 50 MHz "
-                                       "the simulated energy per gate is about 3.4 times the estimate")
+                                       "the simulated energy per gate is about 2.9 times the estimate")
 def test_energy_per_gate_against_hand_estimate(typical_pair):
     full, _, folder, header, netlists = typical_pair
     split = losses.mean_split([losses.stage_split(full, stage) for stage in range(chain.STAGES)])

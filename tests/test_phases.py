@@ -63,8 +63,8 @@ def test_crossed_rails_from_one_driver_are_an_inversion(tmp_path, capsys):
 def test_pair_from_two_drivers(tmp_path, capsys):
     code, printed = judged(tmp_path, capsys, cases.split(same_driver=False))
     assert code == 1
-    assert ("input_pair: pr_2n2n2p_inv_1 at (13.44, 13.40) on PC1: A comes from Y of pr_2n2n2p_inv_1 at (3.84, 3.60) "
-            "and A_N from Y_N of pr_2n2n2p_inv_1 at (8.64, 3.60)") in printed.out
+    assert ("input_pair: pr_2n2n2p_inv_1 at (14.40, 13.40) on PC1: A comes from Y of pr_2n2n2p_inv_1 at (3.84, 3.60) "
+            "and A_N from Y_N of pr_2n2n2p_inv_1 at (9.12, 3.60)") in printed.out
 
 
 def test_pair_on_one_rail(tmp_path, capsys):
@@ -118,7 +118,7 @@ def test_port_phase(tmp_path, capsys, reader, stated, status):
 def test_clock_pin(tmp_path, capsys, kind, says):
     code, printed = judged(tmp_path, capsys, cases.clock_pin(kind))
     assert code == 1
-    assert f"clock_pin: pr_2n2n2p_inv_1 at (8.64, 12.20) {says}" in printed.out
+    assert f"clock_pin: pr_2n2n2p_inv_1 at (9.12, 12.20) {says}" in printed.out
 
 
 # inputs that the deck cannot judge
@@ -182,7 +182,7 @@ def test_reports_are_written(tmp_path, capsys):
     folder = tmp_path / "decks" / "pc1_to_pc1"
     assert "wrong_phase" in (folder / "phases.txt").read_text()
     database = (folder / "phases.lyrdb").read_text()
-    assert "wrong_phase" in database and "pc1_to_pc1" in database and "8.64,12.2" in database
+    assert "wrong_phase" in database and "pc1_to_pc1" in database and "9.12,12.2" in database
 
 
 # the kit's cells hold no gate of ours

@@ -4,14 +4,11 @@ from dataclasses import dataclass
 
 from .. import layers
 from .draw import LayoutError, snap_down
-from .kit import Kit
+from .kit import LATCH_PMOS_LENGTH, LATCH_PMOS_WIDTH, Kit
 from .row import check_zones, edges, frame, side_margin, site_count
 
-# Device widths in nm. A 0.30 um latch PMOS returns its charge fast enough to leave
-# both rails below VDD/2 after recover at the slow corner, and the three-high trees
-# then need 0.5 um to flip it with PC held at VDD (doc/template.rst).
-TREE_WIDTH = 500
-LATCH_PMOS_WIDTH = 300
+# The three-high trees need 0.6 um to flip the latch with PC held at VDD (doc/template.rst).
+TREE_WIDTH = 600
 
 
 @dataclass(frozen=True)
@@ -22,6 +19,7 @@ class Geometry:
     tree: int
     latch_width: int
     latch_p_width: int
+    latch_reach: int
     pitch: int
     crossing_pitch: int
     break_pitch: int
@@ -34,17 +32,19 @@ class Geometry:
 def geometry(kit):
     r = kit.r
     reach = kit.contact // 2 + kit.endcap
+    # the contacted ends of a narrow device keep Gat.d from its gate
+    dog_bone_reach = r["Gat.a"] // 2 + r["Gat.d"] + kit.diffusion_width // 2
     return Geometry(
         diffusion=kit.diffusion_width,
         tree=max(TREE_WIDTH, kit.diffusion_width),
         latch_width=r["Act.a"],
         latch_p_width=max(LATCH_PMOS_WIDTH, r["Act.a"]),
+        latch_reach=max(dog_bone_reach, kit.contact_reach(LATCH_PMOS_LENGTH)),
         pitch=kit.gate_pitch,
         # an M1 line crosses a device between its two contacts
         crossing_pitch=2 * (kit.line + r["M1.b"]),
         break_pitch=kit.diffusion_width + r["Act.b"],
-        # the contacted ends of a narrow device keep Gat.d from its gate
-        dog_bone_reach=r["Gat.a"] // 2 + r["Gat.d"] + kit.diffusion_width // 2,
+        dog_bone_reach=dog_bone_reach,
         track=kit.line + r["M1.b"],
         pad_reach=reach,
         rail_pitch=kit.pin_width // 2 + r["M1.b"] + kit.line // 2,
@@ -86,14 +86,22 @@ def landing(kit, canvas, x, y):
     canvas.rect(layers.METAL1, x - half, y - half - kit.endcap, x + half, y + half + kit.endcap)
 
 
-def latch_strip(kit, canvas, y_bottom, contacts, narrow):
-    """Strip of three contacts whose two devices are narrow; the Activ narrows between the contacts."""
+def latch_strip(kit, canvas, y_bottom, contacts, width):
+    """Strip of three contacts with two devices of the given width.
+
+    A narrow strip widens to a contacted diffusion at each contact. A wide one has a
+    second contact on each node at its top, joined to the first in Metal1.
+    """
     half = kit.diffusion_width // 2
     reach = kit.contact // 2 + kit.r["Cnt.c"]
-    canvas.rect(layers.ACTIV, contacts[0] - reach, y_bottom, contacts[-1] + reach, y_bottom + narrow)
+    canvas.rect(layers.ACTIV, contacts[0] - reach, y_bottom, contacts[-1] + reach, y_bottom + width)
     for x in contacts:
         canvas.rect(layers.ACTIV, x - reach, y_bottom, x + reach, y_bottom + kit.diffusion_width)
         kit.diffusion_contact(canvas, x, y_bottom + half)
+        if width > kit.diffusion_width:
+            top = y_bottom + width - half
+            kit.diffusion_contact(canvas, x, top)
+            canvas.rect(layers.METAL1, x - kit.contact // 2, y_bottom + half, x + kit.contact // 2, top)
 
 
 def full_adder(r, name):
@@ -134,14 +142,17 @@ def full_adder(r, name):
     # columns of the sum latch
     x = {}
     x["s_d1"] = 0
-    x["s_g1"] = x["s_d1"] + g.dog_bone_reach
+    x["s_g1"] = x["s_d1"] + g.latch_reach
     x["s_d2"] = x["s_g1"] + kit.pad_gap // 2
     x["s_g2"] = x["s_d2"] + kit.pad_gap // 2
-    x["s_d3"] = x["s_g2"] + g.dog_bone_reach
+    x["s_d3"] = x["s_g2"] + g.latch_reach
     stub = g.track  # from a strip to the contact of the stub under it
 
     # sum trees: contacts p0 to p9, S tree above, S_N tree below
     first = x["s_d3"] + stub + half_pad + r["Gat.b"] + r["Gat.a"] // 2 - g.crossing_pitch // 2
+    # The lower row reaches down level with the latch's contact pads, so it keeps Act.b from them.
+    strip_reach = kit.contact // 2 + r["Cnt.c"]
+    first = max(first, x["s_d3"] + 2 * strip_reach + r["Act.b"])
     steps = [g.crossing_pitch, g.pitch, g.pitch, g.pitch, g.break_pitch, g.pitch, g.pitch, g.pitch, g.crossing_pitch]
     p = [first]
     for step in steps:
@@ -158,10 +169,10 @@ def full_adder(r, name):
     # carry latch
     stub_left = q[6] + g.pitch // 2 + r["Gat.a"] // 2 + r["Gat.b"] + half_pad + stub
     x["c_d1"] = max(q[7] + g.break_pitch, stub_left)
-    x["c_g1"] = x["c_d1"] + g.dog_bone_reach
+    x["c_g1"] = x["c_d1"] + g.latch_reach
     x["c_d2"] = x["c_g1"] + kit.pad_gap // 2
     x["c_g2"] = x["c_d2"] + kit.pad_gap // 2
-    x["c_d3"] = x["c_g2"] + g.dog_bone_reach
+    x["c_d3"] = x["c_g2"] + g.latch_reach
 
     reach = kit.contact // 2 + r["Cnt.c"]
     margin = side_margin(r)
@@ -187,7 +198,8 @@ def full_adder(r, name):
         latch_strip(kit, canvas, n_bottom, [d1, d2, d3], g.latch_width)
         latch_strip(kit, canvas, p_bottom, [d1, d2, d3], g.latch_p_width)
         for gate in (g1, g2):
-            kit.gate(canvas, gate, n_bottom - endcap, p_bottom + max(g.latch_p_width, g.diffusion) + endcap)
+            kit.stepped_gate(canvas, gate, n_bottom - endcap, p_bottom - endcap,
+                             p_bottom + max(g.latch_p_width, g.diffusion) + endcap, LATCH_PMOS_LENGTH)
         canvas.rect(layers.GATPOLY, g1 - r["Gat.a"] // 2, cross["g1"] - half_pad, d2 + half_pad, cross["g1"] + half_pad)
         kit.poly_contact(canvas, d2, cross["g1"])
         canvas.rect(layers.GATPOLY, d2 - half_pad, cross["g2"] - half_pad, g2 + r["Gat.a"] // 2, cross["g2"] + half_pad)

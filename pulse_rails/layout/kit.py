@@ -3,6 +3,13 @@
 from .. import layers
 from .draw import LayoutError, snap_up
 
+# Latch PMOS of the 2N-2N2P cells, in nm. Below about 0.6 um of width the PMOS threshold
+# rises so far that, on slow silicon at 25 C, the rail that was high stops above VDD/2
+# after recover. The long channel keeps the PMOS weak enough for the trees to flip the
+# latch with PC held at VDD (doc/template.rst).
+LATCH_PMOS_WIDTH = 800
+LATCH_PMOS_LENGTH = 300
+
 
 class Kit:
     """Device-level geometry derived from the rule table."""
@@ -37,6 +44,15 @@ class Kit:
     def gate(self, canvas, x, bottom, top, length=None):
         length = length or self.r["Gat.a"]
         canvas.rect(layers.GATPOLY, x - length // 2, bottom, x + length - length // 2, top)
+
+    def contact_reach(self, length):
+        """Centre of a gate of this length to the centre of the diffusion contact beside it."""
+        return length // 2 + self.r["Cnt.f"] + self.contact // 2
+
+    def stepped_gate(self, canvas, x, bottom, step, top, length):
+        """A minimum-length gate from bottom to step that widens to length from step to top."""
+        self.gate(canvas, x, bottom, step)
+        self.gate(canvas, x, step, top, length)
 
     def via_stack_to_track(self, canvas, x, y):
         """Metal1 to the Metal3 power-clock track through Via1 and Via2 at one point."""

@@ -1,13 +1,14 @@
 """Layouts of the library's cells on the row template."""
 
 import argparse
+import math
 from pathlib import Path
 
 from .. import layers
 from ..cells import BY_NAME, CELLS
 from .adder import full_adder
 from .draw import Rules, snap_down
-from .kit import Kit
+from .kit import LATCH_PMOS_LENGTH, LATCH_PMOS_WIDTH, Kit
 from .mux2 import pfal_mux2
 from .row import check_zones, edges, frame, side_margin, site_count
 
@@ -45,22 +46,24 @@ def inv_2n2n2p(r, name):
     """Cross-coupled latch with one tree device on each output.
 
     NMOS, left to right: VSS | A | Y | Y_N (latch) | VSS | Y (latch) | Y_N | A_N | VSS.
-    PMOS above the latch gates: Y | Y_N | PC | Y | Y_N, sharing their poly.
+    PMOS above the latch gates: Y | Y_N | PC | Y | Y_N, sharing their poly, which widens
+    to the PMOS length above the NMOS zone.
     """
     kit = Kit(r)
     row = r.row
-    width_n = width_p = kit.diffusion_width
+    width_n, width_p = kit.diffusion_width, LATCH_PMOS_WIDTH
     pitch = kit.gate_pitch
+    latch_reach = max(pitch // 2, kit.contact_reach(LATCH_PMOS_LENGTH))
 
     # columns
     left = 0
     columns = {"d0": left}
     columns["gA"] = left + pitch // 2
     columns["d1"] = left + pitch
-    columns["g1"] = columns["d1"] + pitch // 2
+    columns["g1"] = columns["d1"] + latch_reach
     columns["d2"] = columns["g1"] + kit.pad_gap // 2
     columns["g2"] = columns["g1"] + kit.pad_gap
-    columns["d3"] = columns["g2"] + pitch // 2
+    columns["d3"] = columns["g2"] + latch_reach
     columns["gA_N"] = columns["d3"] + pitch // 2
     columns["d4"] = columns["d3"] + pitch
     extension = kit.contact // 2 + r["Cnt.c"]
@@ -78,12 +81,14 @@ def inv_2n2n2p(r, name):
     for key in ("d0", "d1", "d2", "d3", "d4"):
         kit.diffusion_contact(canvas, x[key], n_mid)
 
-    # PMOS strip
+    # PMOS strip, two contacts on each node
     p_bottom, p_top = edge.pmos_bottom, edge.pmos_bottom + width_p
-    p_mid = (p_bottom + p_top) // 2
+    p_low, p_high = p_bottom + width_n // 2, p_top - width_n // 2
     canvas.rect(layers.ACTIV, x["d1"] - extension, p_bottom, x["d3"] + extension, p_top)
     for key in ("d1", "d2", "d3"):
-        kit.diffusion_contact(canvas, x[key], p_mid)
+        for y in (p_low, p_high):
+            kit.diffusion_contact(canvas, x[key], y)
+        canvas.rect(layers.METAL1, x[key] - kit.contact // 2, p_low, x[key] + kit.contact // 2, p_high)
 
     # gates
     endcap = r["Gat.c"]
@@ -91,7 +96,7 @@ def inv_2n2n2p(r, name):
     pin_y = n_top + 3 * kit.poly_pad
     cross_y = {"g2": pin_y + kit.poly_pad + r["Gat.b"] + half_pad, "g1": pin_y + 2 * (kit.poly_pad + r["Gat.b"]) + half_pad}
     for key in ("g1", "g2"):
-        kit.gate(canvas, x[key], n_bottom - endcap, p_top + endcap)
+        kit.stepped_gate(canvas, x[key], n_bottom - endcap, p_bottom - endcap, p_top + endcap, LATCH_PMOS_LENGTH)
         y = cross_y[key]
         canvas.rect(layers.GATPOLY, x[key] - r["Gat.a"] // 2 if key == "g1" else x[key] + r["Gat.a"] // 2,
                     y - half_pad, x["d2"] + (half_pad if key == "g1" else -half_pad), y + half_pad)
@@ -110,18 +115,21 @@ def inv_2n2n2p(r, name):
     for key in ("d0", "d2", "d4"):
         canvas.rect(layers.METAL1, x[key] - half, 0, x[key] + half, n_mid)
     track = row["pc_track_y"]
-    canvas.rect(layers.METAL1, x["d2"] - half, track, x["d2"] + half, p_mid)
+    canvas.rect(layers.METAL1, x["d2"] - half, track, x["d2"] + half, p_low)
     kit.via_stack_to_track(canvas, x["d2"], track)
 
-    # outputs: one vertical strip per rail, widened over its pin column
+    # outputs: one vertical strip per rail, widened over the pin column on its inner side,
+    # since the outer one comes too close to the VSS contacts
     reach = kit.contact // 2 + kit.endcap
+    offset, pin_pitch = row["pin_x_offset"], row["pin_x_pitch"]
     for port, key, gate in (("Y", "d1", "g2"), ("Y_N", "d3", "g1")):
-        column = kit.pin_column(x[key])
+        steps = (x[key] - offset) / pin_pitch
+        column = offset + pin_pitch * (math.ceil(steps) if port == "Y" else math.floor(steps))
         x0 = min(x[key] - half, column - kit.pin_width // 2)
         x1 = max(x[key] + half, column + kit.pin_width // 2)
         y = cross_y[gate]
         far = x["d2"] + (reach if port == "Y" else -reach)
-        canvas.pin("Metal1", port, x0, n_mid - reach, x1, p_mid + reach)
+        canvas.pin("Metal1", port, x0, n_mid - reach, x1, p_high + reach)
         canvas.pin("Metal1", port, min(x0, far), y - half, max(x1, far), y + half)
     for port, box in pins.items():
         canvas.pin("Metal1", port, *box)

@@ -36,7 +36,8 @@ def stage_split(run, stage, cycle=PERIODS - 2):
     """Losses of one stage over one cycle of its clock, read from the raw vectors.
 
     The high rail's capacitance is the charge that PC takes back in recover over the rail's
-    fall, since nothing else conducts then. Conduction loss is that capacitance times the
+    fall. PC's own coupling, mostly through the latch PMOS gates, adds to that charge, so the
+    figure runs high by about that coupling. Conduction loss is that capacitance times the
     rail's slope times the drop across the PMOS, and the crowbar is what PC delivers beyond
     the residue and the conduction loss."""
     if not 0 <= stage < STAGES:

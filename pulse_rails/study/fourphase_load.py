@@ -60,12 +60,22 @@ def bisect(agrees, low=LOW_FF, high=HIGH_FF, steps=STEPS):
     return low, high
 
 
-def library_limit(searches):
-    """The load that every cell holds at every corner: the least of their limits."""
+def least(searches):
+    """The search with the least limit; one in which even the lightest load failed comes first."""
     if not searches:
         raise LoadError("no search was run")
-    limits = [search.limit for search in searches]
-    return None if None in limits else min(limits)
+    return min(searches, key=lambda search: -1.0 if search.limit is None else search.limit)
+
+
+def library_limit(searches):
+    """The load that every cell holds at every corner: the least of their limits."""
+    return least(searches).limit
+
+
+def cell_limits(searches):
+    """Each cell's least search over the corners, in the order the cells first appear."""
+    cells = dict.fromkeys(search.cell for search in searches)
+    return {cell: least([search for search in searches if search.cell == cell]) for cell in cells}
 
 
 def search_cell(cell_name, corner_name, build=BUILD, model=MODEL):
@@ -102,7 +112,15 @@ def render(searches):
         "",
         f"Each row is a bisection of the four-phase bench (pulse_rails/benches/fourphase.py) over the load "
         f"on each output rail, from {LOW_FF:g} to {HIGH_FF:g} fF in {STEPS} halvings, on the extracted "
-        "netlist. A load passes when every judged sample agrees with the Verilog model.",
+        "netlist. A load passes when every judged sample agrees with the Verilog model. The corners are "
+        "typical, slow and fast transistors at every supply and temperature of the locked corners.",
+        "",
+        "| cell | four-phase load limit (fF) | corner that sets it |",
+        "|---|---|---|",
+    ]
+    for cell, search in cell_limits(searches).items():
+        lines.append(f"| {cell} | {_load(search.limit)} | {search.corner} |")
+    lines += [
         "",
         "| cell | corner | largest passing load (fF) | smallest failing load (fF) | worst margin there (mV) | runs |",
         "|---|---|---|---|---|---|",
@@ -126,8 +144,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     names = arguments.cell or [cell.name for cell in CELLS if cell.has_logic]
-    tasks = [(name, corner.name) for name in names for corner in spice.locked_corners()]
     try:
+        tasks = [(name, corner.name) for name in names for corner in spice.crossings()]
         with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
             searches = list(pool.map(search_cell, *zip(*tasks)))
     except (LoadError, BenchError, SpiceError, KeyError) as error:

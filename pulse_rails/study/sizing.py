@@ -20,6 +20,7 @@ INVERTER = ROOT / "spice" / "pr_2n2n2p_inv_1.spice"
 CORNER_LIBRARY = MODELS.name
 
 WIDTHS = (0.15, 0.3, 0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
+LONG_PMOS_WIDTHS = (0.15, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
 EDGE_NS = 1.0
 SLOW_EDGE_NS = 5.0
 HAND_EDGE_NS = 0.01
@@ -71,6 +72,13 @@ def _stack(height, w_latch):
                    (("height", height),) + _latch(w_latch, 0.13, w_latch))
 
 
+def _long_pmos_stack(height, w_n):
+    """A stack against the drawn cells' latch PMOS, 0.80/0.30."""
+    return Variant(f"2n2n2p_h{height}_p080", "2N-2N2P", "flip_2n2n2p_stack.sp",
+                   f"stack of {height}, latch NMOS {w_n:.2f}/0.13, PMOS 0.80/0.30",
+                   (("height", height),) + _latch(w_n, 0.13, 0.80, 0.30), widths=LONG_PMOS_WIDTHS)
+
+
 def _mux2(key, w_n, l_n, w_p, l_p, load=0):
     title = f"MUX2, latch NMOS {w_n:.2f}/{l_n:.2f}, PMOS {w_p:.2f}/{l_p:.2f}"
     if load:
@@ -80,12 +88,14 @@ def _mux2(key, w_n, l_n, w_p, l_p, load=0):
 
 VARIANTS = (
     Variant("inv_drawn", "2N-2N2P", "flip_inv.sp",
-            "pr_2n2n2p_inv_1 as drawn (every device 0.30/0.13)", (), widths=(0.3,),
+            "pr_2n2n2p_inv_1 as drawn (latch PMOS 0.80/0.30, the rest 0.30/0.13)", (), widths=(0.3,),
             extra=(INVERTER,)),
     _stack(1, 0.30),
     _stack(2, 0.30),
     _stack(3, 0.30),
     _stack(3, 0.15),
+    _long_pmos_stack(1, 0.30),
+    _long_pmos_stack(3, 0.15),
     _mux2("pfal_mux2_l013", 0.30, 0.13, 0.30, 0.13),
     _mux2("pfal_mux2_l050", 0.30, 0.50, 0.30, 0.13),
     _mux2("pfal_mux2_l060", 0.30, 0.60, 0.30, 0.13),

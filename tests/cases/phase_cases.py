@@ -29,7 +29,7 @@ STRAP = 1000
 
 # The adder's input rails are long Metal1 strips that cross each other's columns, so each
 # gets a Via1 of its own along its strip, clear of the output columns.
-PIN_X = {"pr_2n2n2p_fa_1": {"CI": 3600, "CI_N": 4400, "A": 5800, "A_N": 6400, "B": 7200, "B_N": 8000}}
+PIN_X = {"pr_2n2n2p_fa_1": {"CI": 3900, "CI_N": 4700, "A": 6100, "A_N": 6700, "B": 7500, "B_N": 8300}}
 
 
 def cell_of(name):

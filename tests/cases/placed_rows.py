@@ -3,7 +3,7 @@
 SITE = 480
 HEIGHT = 7560
 ORIGIN = (13440, 15120)
-WIDTHS = {"pr_tap_1": 2, "pr_fill_1": 1, "pr_fill_2": 2, "pr_fill_4": 4, "pr_2n2n2p_inv_1": 6, "pr_pfal_mux2_1": 12}
+WIDTHS = {"pr_tap_1": 2, "pr_fill_1": 1, "pr_fill_2": 2, "pr_fill_4": 4, "pr_2n2n2p_inv_1": 7, "pr_pfal_mux2_1": 12}
 
 
 def row_cells(index, sites, taps, gates=()):

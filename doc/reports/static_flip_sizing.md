@@ -14,6 +14,8 @@ PC is held at VDD. The cell starts in the opposite state (.ic), the inputs switc
 | 2N-2N2P | stack of 2, latch 0.30/0.13 | 0.3 | 0.3 | 0.3 |
 | 2N-2N2P | stack of 3, latch 0.30/0.13 | 0.5 | 0.5 | 0.5 |
 | 2N-2N2P | stack of 3, latch 0.15/0.13 | 0.3 | 0.3 | 0.3 |
+| 2N-2N2P | stack of 1, latch NMOS 0.30/0.13, PMOS 0.80/0.30 | 0.15 | 0.15 | 0.15 |
+| 2N-2N2P | stack of 3, latch NMOS 0.15/0.13, PMOS 0.80/0.30 | 0.5 | 0.5 | 0.5 |
 | PFAL | MUX2, latch NMOS 0.30/0.13, PMOS 0.30/0.13 | 8 | 8 | 8 |
 | PFAL | MUX2, latch NMOS 0.30/0.50, PMOS 0.30/0.13 | 3 | 3 | 3 |
 | PFAL | MUX2, latch NMOS 0.30/0.60, PMOS 0.30/0.13 | 3 | 3 | 3 |
@@ -27,11 +29,11 @@ PC is held at VDD. The cell starts in the opposite state (.ic), the inputs switc
 
 A width counts when it and every wider swept width flip. "none swept" means that even 10 um, the widest that the kit's model covers, does not flip.
 
-## 2N-2N2P: pr_2n2n2p_inv_1 as drawn (every device 0.30/0.13)
+## 2N-2N2P: pr_2n2n2p_inv_1 as drawn (latch PMOS 0.80/0.30, the rest 0.30/0.13)
 
 | tree width (um) | tt Y (V) | tt Y_N (V) | tt settle (ns) | tt flips | ss Y (V) | ss Y_N (V) | ss settle (ns) | ss flips |
 |---|---|---|---|---|---|---|---|---|
-| 0.3 | 1.200 | 0.000 | 0.453 | yes | 1.080 | 0.000 | 0.553 | yes |
+| 0.3 | 1.200 | 0.000 | 0.605 | yes | 1.080 | 0.000 | 0.775 | yes |
 
 ## 2N-2N2P: stack of 1, latch 0.30/0.13
 
@@ -92,6 +94,30 @@ A width counts when it and every wider swept width flip. "none swept" means that
 | 6 | 1.200 | 0.000 | 0.411 | yes | 1.080 | 0.000 | 0.669 | yes |
 | 8 | 1.200 | 0.000 | 0.493 | yes | 1.080 | 0.000 | 0.797 | yes |
 | 10 | 1.200 | 0.000 | 0.557 | yes | 1.079 | 0.000 | 0.931 | yes |
+
+## 2N-2N2P: stack of 1, latch NMOS 0.30/0.13, PMOS 0.80/0.30
+
+| tree width (um) | tt Y (V) | tt Y_N (V) | tt settle (ns) | tt flips | ss Y (V) | ss Y_N (V) | ss settle (ns) | ss flips |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 | 1.200 | 0.000 | 0.743 | yes | 1.080 | 0.000 | 1.04 | yes |
+| 0.3 | 1.200 | 0.000 | 0.605 | yes | 1.080 | 0.000 | 0.775 | yes |
+| 0.4 | 1.200 | 0.000 | 0.533 | yes | 1.080 | 0.000 | 0.669 | yes |
+| 0.5 | 1.200 | 0.000 | 0.481 | yes | 1.080 | 0.000 | 0.607 | yes |
+| 0.6 | 1.200 | 0.000 | 0.441 | yes | 1.080 | 0.000 | 0.565 | yes |
+| 0.8 | 1.200 | 0.000 | 0.387 | yes | 1.080 | 0.000 | 0.507 | yes |
+| 1 | 1.200 | 0.000 | 0.351 | yes | 1.080 | 0.000 | 0.469 | yes |
+
+## 2N-2N2P: stack of 3, latch NMOS 0.15/0.13, PMOS 0.80/0.30
+
+| tree width (um) | tt Y (V) | tt Y_N (V) | tt settle (ns) | tt flips | ss Y (V) | ss Y_N (V) | ss settle (ns) | ss flips |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 | 0.000 | 1.001 | none | no | 0.000 | 0.934 | none | no |
+| 0.3 | 0.000 | 0.950 | none | no | 0.000 | 0.894 | none | no |
+| 0.4 | 0.001 | 0.835 | none | no | 0.001 | 0.809 | none | no |
+| 0.5 | 1.200 | 0.000 | 0.969 | yes | 1.080 | 0.000 | 2.54 | yes |
+| 0.6 | 1.200 | 0.000 | 0.733 | yes | 1.080 | 0.000 | 0.999 | yes |
+| 0.8 | 1.200 | 0.000 | 0.617 | yes | 1.080 | 0.000 | 0.767 | yes |
+| 1 | 1.200 | 0.000 | 0.559 | yes | 1.080 | 0.000 | 0.693 | yes |
 
 ## PFAL: MUX2, latch NMOS 0.30/0.13, PMOS 0.30/0.13
 
@@ -265,6 +291,12 @@ A fast input edge couples charge into the outputs through the tree devices' gate
 | 2n2n2p_h3_w015 | typ_1p20V_25C | 0.3 | yes | yes | agree |
 | 2n2n2p_h3_w015 | slow_1p08V_125C | 0.15 | no | no | agree |
 | 2n2n2p_h3_w015 | slow_1p08V_125C | 0.3 | yes | yes | agree |
+| 2n2n2p_h1_p080 | typ_1p20V_25C | 0.15 | yes | yes | agree |
+| 2n2n2p_h1_p080 | slow_1p08V_125C | 0.15 | yes | yes | agree |
+| 2n2n2p_h3_p080 | typ_1p20V_25C | 0.4 | no | no | agree |
+| 2n2n2p_h3_p080 | typ_1p20V_25C | 0.5 | yes | yes | agree |
+| 2n2n2p_h3_p080 | slow_1p08V_125C | 0.4 | no | no | agree |
+| 2n2n2p_h3_p080 | slow_1p08V_125C | 0.5 | yes | yes | agree |
 | pfal_mux2_l013 | typ_1p20V_25C | 6 | no | no | agree |
 | pfal_mux2_l013 | typ_1p20V_25C | 8 | yes | yes | agree |
 | pfal_mux2_l013 | slow_1p08V_125C | 6 | no | no | agree |
@@ -306,7 +338,7 @@ A fast input edge couples charge into the outputs through the tree devices' gate
 | pfal_mux2_w015_l050_p030_10f | slow_1p08V_125C | 1 | no | no | agree |
 | pfal_mux2_w015_l050_p030_10f | slow_1p08V_125C | 2 | yes | yes | agree |
 
-0 of 56 points differ between the two edges.
+0 of 62 points differ between the two edges.
 
 ## Hand check
 
@@ -314,15 +346,15 @@ The drawn inverter at tt is flipped once more with a 10 ps edge, so that its set
 
 | figure | value |
 |---|---|
-| capacitance of Y_N, phase 1 | 1.798 fF |
-| capacitance of Y, phase 2 | 1.766 fF |
-| net current out of Y_N at 0.75 VDD | 71.3 uA |
-| net current into Y at 0.45 VDD | 55.8 uA |
-| phase 1, integral of C dV / I | 15.5 ps |
-| phase 2, integral of C dV / I | 40.0 ps |
-| estimate, sum of the phases | 55.5 ps |
-| same with each current taken at its phase's middle | 49.3 ps |
-| simulated, input middle to Y at 0.9 VDD | 104.0 ps |
-| simulated over estimate | 1.87 |
+| capacitance of Y_N, phase 1 | 3.717 fF |
+| capacitance of Y, phase 2 | 4.220 fF |
+| net current out of Y_N at 0.75 VDD | 64.3 uA |
+| net current into Y at 0.45 VDD | 66.9 uA |
+| phase 1, integral of C dV / I | 37.0 ps |
+| phase 2, integral of C dV / I | 81.5 ps |
+| estimate, sum of the phases | 118.4 ps |
+| same with each current taken at its phase's middle | 102.9 ps |
+| simulated, input middle to Y at 0.9 VDD | 236.0 ps |
+| simulated over estimate | 1.99 |
 
 At VDD = 1.20 V the simulated time over the estimate is inside the band of 1 to 2.5. The estimate only leaves time out, so the ratio can't fall below 1. Above 2.5 the left-out tail would be longer than the two estimated phases and a half together. Halving or doubling the simulated time takes the ratio out of the band.

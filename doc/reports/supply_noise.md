@@ -8,16 +8,16 @@ Each row is one ngspice session of two chains on the extracted netlists, run aga
 
 | chain | corner | frequency (MHz) | adiabatic (fJ) | static CMOS (fJ) | ratio | scipy against .meas, worse chain (%) |
 |---|---|---|---|---|---|---|
-| pr_2n2n2p_inv_1 against sg13g2_inv_1 | typ_1p20V_25C | 50 | 36.34 | 42.48 | 0.855 | 0.0353 |
-| pr_2n2n2p_inv_1 against sg13g2_inv_1 | slow_1p08V_125C | 50 | 36.30 | 34.40 | 1.055 | 0.0175 |
-| pr_2n2n2p_inv_1 against sg13g2_inv_1 | typ_1p20V_25C | 10 | 23.38 | 42.50 | 0.550 | 0.0202 |
-| pr_2n2n2p_inv_1 against sg13g2_inv_1 | slow_1p08V_125C | 10 | 22.61 | 34.49 | 0.655 | 0.0032 |
+| pr_2n2n2p_inv_1 against sg13g2_inv_1 | typ_1p20V_25C | 50 | 36.30 | 42.48 | 0.854 | 0.0353 |
+| pr_2n2n2p_inv_1 against sg13g2_inv_1 | slow_1p08V_125C | 50 | 35.93 | 34.40 | 1.045 | 0.0177 |
+| pr_2n2n2p_inv_1 against sg13g2_inv_1 | typ_1p20V_25C | 10 | 22.31 | 42.50 | 0.525 | 0.0202 |
+| pr_2n2n2p_inv_1 against sg13g2_inv_1 | slow_1p08V_125C | 10 | 20.78 | 34.49 | 0.603 | 0.0032 |
 | pr_pfal_mux2_1 against sg13g2_mux2_1 | typ_1p20V_25C | 50 | 70.46 | 68.86 | 1.023 | 0.0085 |
 | pr_pfal_mux2_1 against sg13g2_mux2_1 | slow_1p08V_125C | 50 | 63.49 | 55.87 | 1.136 | 0.0061 |
-| pr_2n2n2p_fa_1 against kit cells (sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1) | typ_1p20V_25C | 50 | 86.59 | 120.17 | 0.721 | 0.0059 |
-| pr_2n2n2p_fa_1 against kit cells (sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1) | slow_1p08V_125C | 50 | 86.60 | 97.47 | 0.888 | 0.0178 |
+| pr_2n2n2p_fa_1 against kit cells (sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1) | typ_1p20V_25C | 50 | 85.35 | 120.17 | 0.710 | 0.0059 |
+| pr_2n2n2p_fa_1 against kit cells (sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1) | slow_1p08V_125C | 50 | 85.06 | 97.47 | 0.873 | 0.0178 |
 
-The integration by scipy and ngspice's `.meas` differ by at most 0.0353%, against the specification's 1% (row energy_integration). The specification's stretch row energy_ratio asks for 0.5 or less from the inverter chains at 50 MHz and gates nothing. It is missed at typ_1p20V_25C (0.855) and slow_1p08V_125C (1.055).
+The integration by scipy and ngspice's `.meas` differ by at most 0.0353%, against the specification's 1% (row energy_integration). The specification's stretch row energy_ratio asks for 0.5 or less from the inverter chains at 50 MHz and gates nothing. It is missed at typ_1p20V_25C (0.854) and slow_1p08V_125C (1.045).
 
 ## Peak di/dt
 
@@ -25,43 +25,43 @@ Each supply current is resampled on a 10 ps grid and smoothed by a 50 ps moving 
 
 | chain | corner | frequency (MHz) | PC0 | PC1 | PC2 | PC3 | VDD | VDD of CMOS | largest change at half step (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| inverter | typ_1p20V_25C | 50 | 0.0325 | 0.0322 | 0.0322 | 0.0341 | 0.0023 | 3.4976 | 0.265 |
-| inverter | slow_1p08V_125C | 50 | 0.0268 | 0.0266 | 0.0267 | 0.0278 | 0.0014 | 2.0477 | 0.158 |
-| inverter | typ_1p20V_25C | 10 | 0.0042 | 0.0042 | 0.0042 | 0.0045 | 0.0004 | 3.4976 | 0.265 |
-| inverter | slow_1p08V_125C | 10 | 0.0029 | 0.0029 | 0.0029 | 0.0031 | 0.0003 | 2.0477 | 0.158 |
+| inverter | typ_1p20V_25C | 50 | 0.0352 | 0.0349 | 0.0349 | 0.0359 | 0.0059 | 3.4976 | 0.265 |
+| inverter | slow_1p08V_125C | 50 | 0.0255 | 0.0252 | 0.0252 | 0.0246 | 0.0038 | 2.0477 | 0.158 |
+| inverter | typ_1p20V_25C | 10 | 0.0053 | 0.0053 | 0.0053 | 0.0054 | 0.0010 | 3.4976 | 0.265 |
+| inverter | slow_1p08V_125C | 10 | 0.0033 | 0.0033 | 0.0033 | 0.0033 | 0.0005 | 2.0477 | 0.158 |
 | mux2 | typ_1p20V_25C | 50 | 0.0408 | 0.0642 | 0.1031 | 0.0752 | 0.0009 | 2.6780 | 0.511 |
 | mux2 | slow_1p08V_125C | 50 | 0.0316 | 0.0350 | 0.0604 | 0.0401 | 0.0005 | 1.1844 | 0.694 |
-| adder | typ_1p20V_25C | 50 | 0.0550 | 0.0535 | 0.0529 | 0.0669 | 0.0080 | 2.9577 | 0.158 |
-| adder | slow_1p08V_125C | 50 | 0.0506 | 0.0497 | 0.0494 | 0.0565 | 0.0049 | 1.6619 | 0.127 |
+| adder | typ_1p20V_25C | 50 | 0.0557 | 0.0547 | 0.0541 | 0.0673 | 0.0170 | 2.9577 | 0.134 |
+| adder | slow_1p08V_125C | 50 | 0.0489 | 0.0485 | 0.0483 | 0.0498 | 0.0109 | 1.6619 | 0.127 |
 
-At typ_1p20V_25C and 50 MHz the static chain's VDD reaches 103 times the peak di/dt of the steepest power clock. At slow_1p08V_125C and 50 MHz the static chain's VDD reaches 74 times the peak di/dt of the steepest power clock.
+At typ_1p20V_25C and 50 MHz the static chain's VDD reaches 98 times the peak di/dt of the steepest power clock. At slow_1p08V_125C and 50 MHz the static chain's VDD reaches 80 times the peak di/dt of the steepest power clock.
 
 ## Where the inverter's energy goes
 
-Each stage's losses are read from the raw vectors over one cycle of its clock. C is the charge that PC takes back in recover divided by the fall of the high rail, because nothing else conducts then. The residue is 0.5 C V^2 with V the high rail at the end of recover, which the tree dumps into VSS when the data flips. The conduction loss is C times the slope of the high rail times the drop across the latch PMOS that charges it (in evaluate) and discharges it (in recover). The crowbar is the rest of the energy that PC delivers, and its charge is what PC gives in evaluate beyond C times the rail's rise. The last stage has no fan-out, so its C is smaller.
+Each stage's losses are read from the raw vectors over one cycle of its clock. C is the charge that PC takes back in recover divided by the fall of the high rail. That charge also holds what PC's own capacitance, mostly the gates of the latch PMOS, returns as PC falls, so C overstates the rail, and a negative crowbar below shows by how much at least. The residue is 0.5 C V^2 with V the high rail at the end of recover, which the tree dumps into VSS when the data flips. The conduction loss is C times the slope of the high rail times the drop across the latch PMOS that charges it (in evaluate) and discharges it (in recover). The crowbar is the rest of the energy that PC delivers, and its charge is what PC gives in evaluate beyond C times the rail's rise. The last stage has no fan-out, so its C is smaller.
 
 | corner | frequency (MHz) | stage | energy (fJ) | C (fF) | residue (V) | residue (fJ) | conduction in evaluate (fJ) | conduction in recover (fJ) | crowbar (fJ) | crowbar charge (fC) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 50 | 0 | 9.37 | 14.63 | 0.527 | 2.03 | 5.88 | 0.94 | 0.52 | 1.14 |
-| typ_1p20V_25C | 50 | 1 | 9.25 | 14.61 | 0.527 | 2.03 | 5.82 | 0.93 | 0.48 | 1.11 |
-| typ_1p20V_25C | 50 | 2 | 9.23 | 14.58 | 0.525 | 2.01 | 5.80 | 0.94 | 0.47 | 1.11 |
-| typ_1p20V_25C | 50 | 3 | 8.49 | 13.83 | 0.522 | 1.89 | 5.38 | 0.87 | 0.36 | 0.88 |
-| typ_1p20V_25C | 50 | mean | 9.08 | 14.41 | 0.525 | 1.99 | 5.72 | 0.92 | 0.46 | 1.06 |
-| slow_1p08V_125C | 50 | 0 | 9.35 | 14.74 | 0.516 | 1.96 | 5.88 | 0.96 | 0.55 | 1.19 |
-| slow_1p08V_125C | 50 | 1 | 9.24 | 14.71 | 0.514 | 1.95 | 5.82 | 0.95 | 0.52 | 1.18 |
-| slow_1p08V_125C | 50 | 2 | 9.22 | 14.67 | 0.513 | 1.93 | 5.80 | 0.97 | 0.52 | 1.18 |
-| slow_1p08V_125C | 50 | 3 | 8.48 | 13.95 | 0.510 | 1.81 | 5.40 | 0.90 | 0.38 | 0.95 |
-| slow_1p08V_125C | 50 | mean | 9.07 | 14.52 | 0.513 | 1.91 | 5.73 | 0.94 | 0.49 | 1.13 |
-| typ_1p20V_25C | 10 | 0 | 6.03 | 14.49 | 0.461 | 1.54 | 3.78 | 0.50 | 0.21 | 0.64 |
-| typ_1p20V_25C | 10 | 1 | 5.94 | 14.48 | 0.461 | 1.54 | 3.74 | 0.50 | 0.17 | 0.60 |
-| typ_1p20V_25C | 10 | 2 | 5.92 | 14.46 | 0.460 | 1.53 | 3.73 | 0.49 | 0.17 | 0.60 |
-| typ_1p20V_25C | 10 | 3 | 5.48 | 13.71 | 0.458 | 1.44 | 3.46 | 0.46 | 0.12 | 0.41 |
-| typ_1p20V_25C | 10 | mean | 5.84 | 14.29 | 0.460 | 1.51 | 3.68 | 0.49 | 0.17 | 0.56 |
-| slow_1p08V_125C | 10 | 0 | 5.82 | 14.54 | 0.438 | 1.40 | 3.67 | 0.53 | 0.23 | 0.70 |
-| slow_1p08V_125C | 10 | 1 | 5.74 | 14.53 | 0.438 | 1.40 | 3.63 | 0.52 | 0.20 | 0.68 |
-| slow_1p08V_125C | 10 | 2 | 5.73 | 14.50 | 0.437 | 1.39 | 3.62 | 0.52 | 0.20 | 0.68 |
-| slow_1p08V_125C | 10 | 3 | 5.29 | 13.78 | 0.435 | 1.30 | 3.36 | 0.49 | 0.14 | 0.49 |
-| slow_1p08V_125C | 10 | mean | 5.64 | 14.34 | 0.437 | 1.37 | 3.57 | 0.51 | 0.19 | 0.64 |
+| typ_1p20V_25C | 50 | 0 | 9.34 | 18.28 | 0.481 | 2.12 | 6.85 | 1.10 | -0.72 | -0.12 |
+| typ_1p20V_25C | 50 | 1 | 9.23 | 18.27 | 0.481 | 2.11 | 6.78 | 1.09 | -0.75 | -0.15 |
+| typ_1p20V_25C | 50 | 2 | 9.21 | 18.24 | 0.480 | 2.10 | 6.76 | 1.10 | -0.76 | -0.14 |
+| typ_1p20V_25C | 50 | 3 | 8.51 | 17.50 | 0.477 | 1.99 | 6.34 | 1.03 | -0.84 | -0.36 |
+| typ_1p20V_25C | 50 | mean | 9.07 | 18.07 | 0.480 | 2.08 | 6.68 | 1.08 | -0.77 | -0.19 |
+| slow_1p08V_125C | 50 | 0 | 9.23 | 18.26 | 0.452 | 1.87 | 6.66 | 1.14 | -0.44 | 0.31 |
+| slow_1p08V_125C | 50 | 1 | 9.13 | 18.24 | 0.451 | 1.85 | 6.60 | 1.14 | -0.46 | 0.30 |
+| slow_1p08V_125C | 50 | 2 | 9.13 | 18.21 | 0.451 | 1.85 | 6.59 | 1.15 | -0.46 | 0.30 |
+| slow_1p08V_125C | 50 | 3 | 8.42 | 17.49 | 0.447 | 1.75 | 6.16 | 1.09 | -0.58 | 0.06 |
+| slow_1p08V_125C | 50 | mean | 8.98 | 18.05 | 0.450 | 1.83 | 6.50 | 1.13 | -0.48 | 0.24 |
+| typ_1p20V_25C | 10 | 0 | 5.74 | 18.00 | 0.422 | 1.60 | 4.24 | 0.52 | -0.62 | -0.49 |
+| typ_1p20V_25C | 10 | 1 | 5.68 | 17.99 | 0.422 | 1.60 | 4.20 | 0.52 | -0.65 | -0.52 |
+| typ_1p20V_25C | 10 | 2 | 5.66 | 17.97 | 0.421 | 1.60 | 4.19 | 0.51 | -0.65 | -0.52 |
+| typ_1p20V_25C | 10 | 3 | 5.24 | 17.24 | 0.419 | 1.52 | 3.93 | 0.48 | -0.69 | -0.70 |
+| typ_1p20V_25C | 10 | mean | 5.58 | 17.80 | 0.421 | 1.58 | 4.14 | 0.51 | -0.65 | -0.56 |
+| slow_1p08V_125C | 10 | 0 | 5.32 | 17.86 | 0.378 | 1.27 | 3.88 | 0.56 | -0.40 | -0.08 |
+| slow_1p08V_125C | 10 | 1 | 5.27 | 17.86 | 0.378 | 1.27 | 3.85 | 0.56 | -0.41 | -0.10 |
+| slow_1p08V_125C | 10 | 2 | 5.26 | 17.83 | 0.377 | 1.26 | 3.85 | 0.56 | -0.41 | -0.09 |
+| slow_1p08V_125C | 10 | 3 | 4.84 | 17.13 | 0.374 | 1.20 | 3.58 | 0.53 | -0.47 | -0.30 |
+| slow_1p08V_125C | 10 | mean | 5.17 | 17.67 | 0.376 | 1.25 | 3.79 | 0.55 | -0.42 | -0.15 |
 
 ## Hand estimates
 
@@ -69,16 +69,16 @@ The hand estimate of review R8 is the residue plus 2 (RC/t) C V^2 for one charge
 
 | corner | frequency (MHz) | R (kOhm) | simulated per gate (fJ) | hand estimate per gate (fJ) | simulated over hand | within 1.5 | CMOS simulated (fJ) | CMOS hand estimate (fJ) | CMOS simulated over hand |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 50 | 5.92 | 9.08 | 2.70 | 3.37 | no | 42.48 | 34.99 | 1.21 |
-| slow_1p08V_125C | 50 | 9.04 | 9.07 | 2.80 | 3.24 | no | 34.40 | 28.06 | 1.23 |
-| typ_1p20V_25C | 10 | 5.92 | 5.84 | 1.65 | 3.54 | no | 42.50 | 34.99 | 1.21 |
-| slow_1p08V_125C | 10 | 9.04 | 5.64 | 1.54 | 3.66 | no | 34.49 | 28.06 | 1.23 |
+| typ_1p20V_25C | 50 | 5.33 | 9.07 | 3.08 | 2.94 | no | 42.48 | 34.99 | 1.21 |
+| slow_1p08V_125C | 50 | 7.77 | 8.98 | 3.01 | 2.98 | no | 34.40 | 28.06 | 1.23 |
+| typ_1p20V_25C | 10 | 5.33 | 5.58 | 1.77 | 3.15 | no | 42.50 | 34.99 | 1.21 |
+| slow_1p08V_125C | 10 | 7.77 | 5.17 | 1.48 | 3.50 | no | 34.49 | 28.06 | 1.23 |
 
-The simulated energy per gate is 3.24 to 3.66 times the adiabatic estimate, so the estimate misses the factor of 1.5 that review R8 asks for. It leaves out the conduction loss in evaluate, which the loss table shows to be the largest term. The latch PMOS has its bulk on VDD and its source on PC, so it turns on only when PC is well past |Vtp| and then charges the rail far from adiabatically. signoff/pending keeps the row.
+The simulated energy per gate is 2.94 to 3.50 times the adiabatic estimate, so the estimate misses the factor of 1.5 that review R8 asks for. It leaves out the conduction loss in evaluate, which the loss table shows to be the largest term. The latch PMOS has its bulk on VDD and its source on PC, so it turns on only when PC is well past |Vtp| and then charges the rail far from adiabatically. signoff/pending keeps the row.
 The static chain's simulated energy is 1.21 to 1.23 times its estimate, the rest being short-circuit current and the cells' own capacitance.
 
 ## Other documents
 
 The Japanese energy comparison (Low-power Adiabatic Logic Circuit: Simulation and Energy Dissipation Comparison) runs inverters with 10 fF loads on a trapezoidal power clock at 50 MHz and integrates V times I over every supply (section 2.1), as we do. Its Table 2.2 gives, in pJ per cycle, 5.69 for 2n-2n2p quasi-adiabatic, 3.45 for 2n2p-2n, 3.61 for ECRL, 3.33 for static CMOS. Those figures come from a 0.18 um process at 1.8 V, so we report our ratio beside them and gate nothing on the comparison.
 
-The design review measured 2N-2N2P chains at 0.66 to 0.85 of the CMOS chain at 50 MHz and 0.49 at 10 MHz (tt, ideal sources). Our inverter chain gives 0.86 and 0.55 at typ_1p20V_25C.
+The design review measured 2N-2N2P chains at 0.66 to 0.85 of the CMOS chain at 50 MHz and 0.49 at 10 MHz (tt, ideal sources). Our inverter chain gives 0.85 and 0.53 at typ_1p20V_25C.
