@@ -115,6 +115,15 @@ corners are the crossings of typical, slow and fast transistors with 1.08 and
 fourphase-load``) gives the limit at each of them. Slow silicon at 1.08 V and
 25 C sets it. Static mode has no such limit inside the Liberty tables.
 
+The library's corners span 1.08 to 1.2 V and 25 to 125 C, and the cells fail
+at -40 C. On slow silicon at 1.08 V and -40 C the MUX2 holds the wrong value
+in 32 of its 65 hold samples in four-phase operation with 10 fF on each
+output, and the full adder no longer flips in static mode. The inverter and
+the adder still bring both rails below VDD/2 after recover there, with 23.7
+and 15.4 mV to spare. These figures come from ``fourphase.run_cell`` and
+``static_flip.run_cell`` on the extracted netlists with the kit's models at
+-40 C.
+
 .. list-table:: Pins of pr_2n2n2p_inv_1, capacitance from the committed Liberty (make lib)
    :header-rows: 1
 

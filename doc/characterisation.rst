@@ -12,9 +12,16 @@ update-views`` copies the fresh files over the committed ones. Sign-off's
 Static mode
 -----------
 
-The cells are characterised in static mode. PC is held at VDD, so a cell
-works as differential cascode logic from DC supplies, and both rails of an
-input pair switch together. Liberty then gives each output's static function
+The cells are characterised in static mode. PC is held at VDD, and both
+rails of an input pair switch together. At the two locked corners, where
+sign-off judges static mode, a cell then works as differential cascode logic
+from DC supplies. That does not hold everywhere. The MUX2 does not flip at
+all in static mode on slow silicon at 25 C (slow_1p08V_25C and
+slow_1p20V_25C), on typical silicon at 1.08 V and 25 C, or on typical
+silicon at -40 C, and keeps its power-up state through every input word. The
+full adder does not flip on slow silicon at 1.08 V and -40 C. These come
+from the static-flip bench on the extracted netlists, with ``--corner`` at
+the crossings and through ``static_flip.run_cell`` at -40 C. Liberty then gives each output's static function
 and data arcs only. There are no PC arcs, because the outputs are not high
 impedance while PC is low (review finding R1). The four-phase bench
 (doc/fourphase.rst) judges the behaviour around the power clock instead.

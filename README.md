@@ -2,7 +2,7 @@
 
 pulse-rails is a dual-rail, power-clocked (adiabatic) standard-cell library for IHP SG13G2, together with the decks that show such a library is clean before it is placed beside an LNA. Every cell is drawn by our own gdstk generators from a rule table read out of the kit's DRC deck, and every cell is judged by the machine's sign-off command.
 
-The cells follow the ECRL, 2N-2N2P and PFAL families of the thesis on adiabatic logic for low-power integrated circuits. Each gate computes a function and its complement with two NMOS trees and holds the result in a latch. The power clock (PC) is the only supply that charges an output. Rows are 7.56 um high on a 0.48 um site, with VDD and VSS on Metal1 at the edges and the power clock on a Metal3 track at mid-height. doc/template.rst gives the numbers.
+The cells follow the ECRL, 2N-2N2P and PFAL families of the thesis on adiabatic logic for low-power integrated circuits. Each gate computes a function and its complement with two NMOS trees and holds the result in a latch. The power clock (PC) is the only supply that charges an output. VDD must be up before any power clock rises above it, or rise together with them, because the latch PMOS have their sources on PC inside the NWell on VDD. Rows are 7.56 um high on a 0.48 um site, with VDD and VSS on Metal1 at the edges and the power clock on a Metal3 track at mid-height. doc/template.rst gives the numbers.
 
 ## Use
 
@@ -24,6 +24,8 @@ Other targets: `make update-views` copies the views just built over the committe
 ## Sign-off
 
 The library is signed off by `signoff`, a tool that the project needs and that comes with the machine (`signoff help`). signoff/pulse_rails.toml configures it, and signoff/pulse_rails.limits.toml is an equal copy of the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. That file also lists every cell, deck, fault and study of the requirements that is not built yet, so no release can be made while it holds a row.
+
+The library's corners span 1.08 to 1.2 V and 25 to 125 C, with typical, slow and fast transistors at each. Sign-off runs the two locked corners, and tests/test_fourphase_crossings.py runs the four-phase bench at all twelve crossings (doc/fourphase.rst). The cells fail at -40 C. On slow silicon at 1.08 V and -40 C the MUX2 computes wrong values in four-phase operation, in 32 of its 65 hold samples with 10 fF on each output, and the full adder no longer flips in static mode. The inverter and the adder still bring both rails below VDD/2 after recover there.
 
 Logic cells are judged in static mode. PC is a bias port held at VDD, each dual-rail input pair switches together, and the cell must then behave as its static function. Behaviour around the power clock is judged by our own four-phase bench (doc/fourphase.rst), and the static-flip bench holds every cell's flip with PC at VDD. Both run under `signoff run` as [[bench]] entries at each locked corner. So does the chain bench of the supply-noise study (doc/noise.rst), which sets four 2N-2N2P inverters on PC0 to PC3 against four sg13g2_inv_1.
 
