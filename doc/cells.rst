@@ -109,7 +109,8 @@ The NMOS are 0.30 um wide, the narrowest Activ that takes a contact with its enc
 The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly, which widens from 0.13 to 0.30 um 0.18 um below the PMOS Activ. Each PMOS node has two contacts, one at each edge of the 0.80 um strip. The contacts beside a 0.30 um gate stand 0.34 um from its centre, so the latch columns are wider than the tree columns and the cell takes 7 sites. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. Y and Y_N take their pins on the pin columns inside the latch, because the outer columns come too close to the VSS contacts. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
 
 In four-phase operation an output must not carry more than the largest load
-at which both rails are back below VDD/2 after recover at every corner. The
+at which both rails are back below VDD/2 after recover at every corner, with
+15 mV to spare for the spread of the kit's mismatch models. The
 corners are the crossings of typical, slow and fast transistors with 1.08 and
 1.2 V and 25 and 125 C, and doc/reports/fourphase_load.md (``make
 fourphase-load``) gives the limit at each of them. Slow silicon at 1.08 V and
@@ -136,7 +137,7 @@ and 15.4 mV to spare. These figures come from ``fourphase.run_cell`` and
      - 0.858
      - 0.833
    * - Y, Y_N
-     - output, at most 23.2 fF in four-phase operation, 50 fF in static mode
+     - output, at most 17.8 fF in four-phase operation, 50 fF in static mode
      -
      -
    * - PC
@@ -344,11 +345,11 @@ The cell is 29 sites wide, seven more than the plan in doc/template.rst. The pla
      - 5.603, 6.289
      - 5.498, 6.182
    * - S, S_N
-     - output, at most 50 fF in static mode, 21.6 fF in four-phase operation
+     - output, at most 50 fF in static mode, 16.3 fF in four-phase operation
      -
      -
    * - CO, CO_N
-     - output, at most 50 fF in static mode, 21.6 fF in four-phase operation
+     - output, at most 50 fF in static mode, 16.3 fF in four-phase operation
      -
      -
    * - PC
@@ -356,7 +357,7 @@ The cell is 29 sites wide, seven more than the plan in doc/template.rst. The pla
      -
      -
 
-The static-mode limits are the typical Liberty's ``max_capacitance``, and the four-phase limit is the least over every crossing in doc/reports/fourphase_load.md (``make fourphase-load``), 21.67 fF at slow_1p08V_25C.
+The static-mode limits are the typical Liberty's ``max_capacitance``, and the four-phase limit is the least over every crossing in doc/reports/fourphase_load.md (``make fourphase-load``), 16.31 fF at slow_1p08V_25C.
 
 .. list-table:: Results of pr_2n2n2p_fa_1
    :header-rows: 1

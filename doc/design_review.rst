@@ -506,9 +506,40 @@ the rows after V1 are that reviewer's.
        are 0.60 um so that its three-high stack still flips that latch with
        PC at VDD on slow silicon at 25 C. The extracted cells agree at
        every crossing (45.7 and 37.5 mV at slow_1p08V_25C) and flip at
-       every crossing. Their four-phase load limits are 23.20 and 21.67 fF.
+       every crossing. Their four-phase load limits are 17.84 and 16.31 fF
+       (see V2).
      - tests/test_fourphase_crossings.py, doc/reports/fourphase_load.md and
        the static-flip bench with ``--corner`` at each crossing.
+   * - V2
+     - The four-phase load limits first derived after V1, 23.20 fF for the
+       inverter and 21.67 fF for the adder, were the edge of the bisection
+       on the nominal models, with 0.6 and 0.7 mV left. With the kit's
+       mismatch models (mos_ss_mismatch) at slow_1p08V_25C the extracted
+       inverter with 23.2 fF on each rail disagrees in 14 of 21 seeds
+       (worst -8.9 mV), and the adder with 21.67 fF in 8 of 8 (-7.8 mV).
+       At 18 fF and 17 fF every seed agrees (20 and 9 seeds, least 6.8 and
+       8.7 mV).
+     - medium
+     - Fixed. ``make fourphase-load`` passes a load only when the worst
+       margin keeps 15 mV, about three times the 4.3 mV spread of the
+       worst margin over those seeds. The limits are now 17.84 fF and
+       16.31 fF, both at slow_1p08V_25C. No run of the project itself
+       draws mismatch samples at the limit.
+     - The margin cases of tests/test_fourphase_load.py and
+       doc/reports/fourphase_load.md.
+   * - V3
+     - The pending row block:fourphase_loads added the Liberty input
+       capacitance of two MUX2 select pins to the 12.85 fF of routing of
+       review U1 (about 25 fF) and called the repaired inverter overloaded.
+       With the routing and two extracted MUX2 as real load the inverter
+       agrees at slow_1p08V_25C with 9.6 mV to spare, and at
+       slow_1p08V_125C with 45.2 mV. Nine mismatch seeds all agree, the
+       least with 0.5 mV.
+     - low
+     - The row now gives these figures. The select inverter still keeps less
+       than the 15 mV of the load limits, and no check of the block judges
+       a driver's routed load.
+     - signoff/pending, block:fourphase_loads.
 
 The sizes were chosen from schematic runs of ``fourphase.run_cell`` and
 ``static_flip.run_cell`` at slow_1p08V_25C with 10 fF a rail, on copies of
@@ -597,3 +628,16 @@ against 17.3%, which stands with U2 in signoff/pending. The loss split of the
 noise study now reads the PMOS gate coupling to PC as rail capacitance and
 gives a negative crowbar, which has a pending row of its own
 (study:loss_split).
+
+The reviewer also ran cases that found no fault, all on the extracted
+netlists at slow_1p08V_25C unless named. Eight inverters in a chain on PC0 to
+PC3 agree in all 320 samples (45.1 mV), and with fan-out 2 and 10 fF of wire
+a stage they agree at every other crossing. Four adders in ripple carry agree
+in all 512 samples (36.9 mV). Resistance in series with each power clock
+costs margin slowly (50 ohm 39.8 mV, 1 kohm 14.7 mV), against the 41 ohm of
+a 200 um track. The skewed corners at 1.08 V and 25 C keep 42.5 mV or more,
+and slow silicon keeps 36.4 mV at 0 C and 23.7 mV (inverter) and 15.4 mV
+(adder) at -40 C. The adder's static flip needs more than 0.50 um of tree
+on slow silicon at 25 C (0.55 um flips in 3.35 ns), and 91 mismatch seeds of
+the drawn 0.60 um trees all flip, in 1.54 to 3.93 ns. The inverter's output
+pair stays balanced, 1.765 against 1.769 fF.

@@ -408,10 +408,14 @@ characterisation loads go to 50 fF. The statement that both outputs are
 below VDD/2 during wait therefore holds only up to a load. ``make
 fourphase-load`` (python -m pulse_rails.study.fourphase_load) finds that load
 for every logic cell by bisecting the bench's load at every crossing, and
-writes doc/reports/fourphase_load.md. The inverter holds 23.20 fF and the
-adder 21.67 fF, both set by slow_1p08V_25C, so the cell table limits the
-load on each output rail in four-phase operation to 23.2 fF for the inverter
-and 21.6 fF for the adder.
+writes doc/reports/fourphase_load.md. A load passes there only when every
+sample agrees and the worst one keeps 15 mV from VDD/2. At the bare edge
+(0.6 mV) the kit's mismatch models made 14 of 21 seeds of the inverter
+disagree, and 15 mV is about three times the spread of the worst margin
+that they gave (doc/design_review.rst, V2). The inverter holds 17.84 fF and
+the adder 16.31 fF, both set by slow_1p08V_25C, so the cell table limits the
+load on each output rail in four-phase operation to 17.8 fF for the inverter
+and 16.3 fF for the adder.
 
 PFAL multiplexer
 ----------------

@@ -86,3 +86,19 @@ def test_report_gives_each_cell_its_limit_and_corner():
     assert "| pr_2n2n2p_inv_1 | 16.31 | slow_1p08V_25C |" in text
     assert "| pr_pfal_mux2_1 | none | slow_1p08V_25C |" in text
     assert "fails even with the lightest load" in text
+
+
+@pytest.mark.parametrize("worst, expected", [(15.0, True), (14.9, False), (45.7, True)])
+def test_load_passes_only_with_the_margin(worst, expected):
+    assert fourphase_load.passes({"disagreements": 0, "worst_margin_mv": worst}) is expected
+
+
+def test_load_with_a_disagreement_fails_whatever_its_margin():
+    assert not fourphase_load.passes({"disagreements": 1, "worst_margin_mv": 40.0})
+
+
+@pytest.mark.parametrize("figures", [{}, {"disagreements": 0}, {"disagreements": "none", "worst_margin_mv": 20.0}],
+                         ids=["empty", "no-margin", "garbled"])
+def test_unreadable_bench_figures_fail(figures):
+    with pytest.raises(LoadError):
+        fourphase_load.passes(figures)

@@ -23,7 +23,6 @@ class Geometry:
     pitch: int
     crossing_pitch: int
     break_pitch: int
-    dog_bone_reach: int
     track: int
     pad_reach: int
     rail_pitch: int
@@ -44,7 +43,6 @@ def geometry(kit):
         # an M1 line crosses a device between its two contacts
         crossing_pitch=2 * (kit.line + r["M1.b"]),
         break_pitch=kit.diffusion_width + r["Act.b"],
-        dog_bone_reach=dog_bone_reach,
         track=kit.line + r["M1.b"],
         pad_reach=reach,
         rail_pitch=kit.pin_width // 2 + r["M1.b"] + kit.line // 2,

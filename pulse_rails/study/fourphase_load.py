@@ -20,6 +20,10 @@ MODEL = ROOT / "verilog" / "pulse_rails.v"
 LOW_FF = 1.0
 HIGH_FF = 50.0  # the top of the Liberty tables
 STEPS = 7  # halvings, so the answer is known to (50 - 1) / 2**7 = 0.38 fF
+# A load passes only with this margin left on the nominal models. The kit's mismatch
+# models spread the worst margin by about 4.3 mV (one sigma) at the limit, so this is
+# about three sigma (doc/design_review.rst, V2).
+MARGIN_MV = 15.0
 
 
 class LoadError(Exception):
@@ -38,6 +42,15 @@ class Search:
     def limit(self):
         """Largest load known to agree, or None when even the lightest fails."""
         return self.passing
+
+
+def passes(figures, margin_mv=MARGIN_MV):
+    """Every sample agrees with the model and the worst one keeps margin_mv from VDD/2."""
+    try:
+        disagreements, worst = int(figures["disagreements"]), float(figures["worst_margin_mv"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoadError(f"the bench gave no readable figures: {error!r}") from None
+    return disagreements == 0 and worst >= margin_mv
 
 
 def bisect(agrees, low=LOW_FF, high=HIGH_FF, steps=STEPS):
@@ -94,7 +107,7 @@ def search_cell(cell_name, corner_name, build=BUILD, model=MODEL):
         _, judgements = fourphase.run_cell(cell, folder / f"{load:.3f}fF", header, [netlist], model, load)
         figures = fourphase.figures(judgements)
         search.margins[load] = figures["worst_margin_mv"]
-        return figures["disagreements"] == 0
+        return passes(figures)
 
     search.passing, search.failing = bisect(agrees)
     return search
@@ -112,7 +125,9 @@ def render(searches):
         "",
         f"Each row is a bisection of the four-phase bench (pulse_rails/benches/fourphase.py) over the load "
         f"on each output rail, from {LOW_FF:g} to {HIGH_FF:g} fF in {STEPS} halvings, on the extracted "
-        "netlist. A load passes when every judged sample agrees with the Verilog model. The corners are "
+        f"netlist. A load passes when every judged sample agrees with the Verilog model and the worst one "
+        f"keeps at least {MARGIN_MV:g} mV from VDD/2, which covers the spread of the kit's mismatch models. "
+        "The corners are "
         "typical, slow and fast transistors at every supply and temperature of the locked corners.",
         "",
         "| cell | four-phase load limit (fF) | corner that sets it |",
