@@ -40,8 +40,8 @@ def bench(cell_name, corner_name):
         word_list, judgements = fourphase.run_cell(BY_NAME[cell_name], folder, header, [netlist], fourphase.MODEL)
     except (fourphase.BenchError, spice.SpiceError) as error:
         return str(error)
-    lines = fourphase.log_lines(BY_NAME[cell_name], spice.header_vdd(header), word_list, judgements,
-                                    time.monotonic() - started)
+    seconds = time.monotonic() - started
+    lines = fourphase.log_lines(BY_NAME[cell_name], spice.header_vdd(header), word_list, judgements, seconds)
     (folder / "fourphase.log").write_text("\n".join(lines) + "\n")
     return fourphase.figures(judgements)
 
