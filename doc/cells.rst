@@ -106,15 +106,15 @@ The inverter is the circuit of the thesis on adiabatic logic for low-power integ
 
 The NMOS are 0.30 um wide, the narrowest Activ that takes a contact with its enclosure, so no diffusion needs a dog-bone. The latch PMOS are 0.80/0.30 um. A narrower PMOS has a higher threshold, and with its bulk on VDD it then stops the rail that was high above VDD/2 after recover on slow silicon at 1.08 V and 25 C (doc/fourphase.rst). The long channel keeps the wide PMOS weak enough for the tree to flip the latch with PC held at VDD.
 
-The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly, which widens from 0.13 to 0.30 um 0.18 um below the PMOS Activ. Each PMOS node has two contacts, one at each edge of the 0.80 um strip. The contacts beside a 0.30 um gate stand 0.34 um from its centre, so the latch columns are wider than the tree columns and the cell takes 7 sites. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. Y and Y_N take their pins on the pin columns inside the latch, because the outer columns come too close to the VSS contacts. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
+The NMOS row runs VSS, A, Y, latch gate, VSS, latch gate, Y_N, A_N, VSS from left to right, and the two PMOS sit above the latch gates and share their poly, which widens from 0.13 to 0.30 um at 0.18 um below the PMOS Activ. Each PMOS node has two contacts, one at each edge of the 0.80 um strip. The contacts beside a 0.30 um gate stand 0.34 um from its centre, so the latch columns are wider than the tree columns and the cell takes 7 sites. The latch gates cross over to the opposite output through poly contacts above the NMOS row (y = 2.31 and 2.79 um), and the source between them is widened so that both contacts keep their poly spacing. Y and Y_N take their pins on the pin columns inside the latch, because the outer columns come too close to the VSS contacts. PC reaches the PMOS sources through a Via1 and Via2 stack at mid-height.
 
 In four-phase operation an output must not carry more than the largest load
 at which both rails are back below VDD/2 after recover at every corner, with
-15 mV to spare for the spread of the kit's mismatch models. The
-corners are the crossings of typical, slow and fast transistors with 1.08 and
-1.2 V and 25 and 125 C, and doc/reports/fourphase_load.md (``make
-fourphase-load``) gives the limit at each of them. Slow silicon at 1.08 V and
-25 C sets it. Static mode has no such limit inside the Liberty tables.
+15 mV to spare for the spread of the kit's mismatch models.
+doc/reports/fourphase_load.md (``make fourphase-load``) gives that load at
+each crossing of typical, slow and fast transistors with the supplies and
+temperatures below, and slow silicon at 1.08 V and 25 C sets it. Static mode
+has no such limit inside the Liberty tables.
 
 The library's corners span 1.08 to 1.2 V and 25 to 125 C, and the cells fail
 at -40 C. On slow silicon at 1.08 V and -40 C the MUX2 holds the wrong value
