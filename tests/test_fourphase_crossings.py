@@ -1,4 +1,3 @@
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 
@@ -6,6 +5,7 @@ import pytest
 
 from pulse_rails import spice
 from pulse_rails.benches import fourphase
+from pulse_rails.characterise.__main__ import cores
 from pulse_rails.cells import BY_NAME, CELLS
 
 LOGIC = [cell.name for cell in CELLS if cell.has_logic]
@@ -20,10 +20,6 @@ MISSES = {
     ("pr_pfal_mux2_1", "slow_1p08V_125C"): MUX2_NULL,
     ("pr_pfal_mux2_1", "slow_1p20V_25C"): MUX2_NULL,
 }
-
-
-def workers():
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
 
 
 def bench(cell_name, corner_name):
@@ -49,7 +45,7 @@ def bench(cell_name, corner_name):
 @pytest.fixture(scope="module")
 def results():
     tasks = [(cell, corner) for cell in LOGIC for corner in CROSSINGS]
-    with ProcessPoolExecutor(max_workers=workers()) as pool:
+    with ProcessPoolExecutor(max_workers=cores()) as pool:
         return dict(zip(tasks, pool.map(bench, *zip(*tasks))))
 
 

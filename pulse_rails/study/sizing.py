@@ -11,6 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pulse_rails.layout.kit import LATCH_PMOS_LENGTH, LATCH_PMOS_WIDTH
 from pulse_rails.spice import ERROR_LINE, KIT, MODELS, ROOT, SPICEINIT, Corner, locked_corners
 
 BENCHES = ROOT / "benches" / "sizing"
@@ -73,10 +74,11 @@ def _stack(height, w_latch):
 
 
 def _long_pmos_stack(height, w_n):
-    """A stack against the drawn cells' latch PMOS, 0.80/0.30."""
-    return Variant(f"2n2n2p_h{height}_p080", "2N-2N2P", "flip_2n2n2p_stack.sp",
-                   f"stack of {height}, latch NMOS {w_n:.2f}/0.13, PMOS 0.80/0.30",
-                   (("height", height),) + _latch(w_n, 0.13, 0.80, 0.30), widths=LONG_PMOS_WIDTHS)
+    """A stack against the drawn cells' latch PMOS."""
+    w_p, l_p = LATCH_PMOS_WIDTH / 1000, LATCH_PMOS_LENGTH / 1000
+    return Variant(f"2n2n2p_h{height}_p{round(w_p * 100):03d}", "2N-2N2P", "flip_2n2n2p_stack.sp",
+                   f"stack of {height}, latch NMOS {w_n:.2f}/0.13, PMOS {w_p:.2f}/{l_p:.2f}",
+                   (("height", height),) + _latch(w_n, 0.13, w_p, l_p), widths=LONG_PMOS_WIDTHS)
 
 
 def _mux2(key, w_n, l_n, w_p, l_p, load=0):
