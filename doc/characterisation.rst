@@ -174,8 +174,8 @@ two points of each table.
      - 55.4
      - 318.6
    * - energy of Y rising and Y_N falling, 0.1 ns and 5 fF (fJ)
-     - 15.5
-     - 14.0
+     - 31.1
+     - 27.9
 
 An output rises later than it falls, because the latch PMOS can pull one rail
 up only once the tree has pulled the other one down. Y_N has the same figures
