@@ -95,11 +95,10 @@ def latch_strip(kit, canvas, y_bottom, contacts, width):
     canvas.rect(layers.ACTIV, contacts[0] - reach, y_bottom, contacts[-1] + reach, y_bottom + width)
     for x in contacts:
         canvas.rect(layers.ACTIV, x - reach, y_bottom, x + reach, y_bottom + kit.diffusion_width)
-        kit.diffusion_contact(canvas, x, y_bottom + half)
         if width > kit.diffusion_width:
-            top = y_bottom + width - half
-            kit.diffusion_contact(canvas, x, top)
-            canvas.rect(layers.METAL1, x - kit.contact // 2, y_bottom + half, x + kit.contact // 2, top)
+            kit.contact_pair(canvas, x, y_bottom + half, y_bottom + width - half)
+        else:
+            kit.diffusion_contact(canvas, x, y_bottom + half)
 
 
 def full_adder(r, name):

@@ -49,6 +49,12 @@ class Kit:
         """Centre of a gate of this length to the centre of the diffusion contact beside it."""
         return length // 2 + self.r["Cnt.f"] + self.contact // 2
 
+    def contact_pair(self, canvas, x, low, high):
+        """Two diffusion contacts on one node of a wide device, joined in Metal1."""
+        for y in (low, high):
+            self.diffusion_contact(canvas, x, y)
+        canvas.rect(layers.METAL1, x - self.contact // 2, low, x + self.contact // 2, high)
+
     def stepped_gate(self, canvas, x, bottom, step, top, length):
         """A minimum-length gate from bottom to step that widens to length from step to top."""
         self.gate(canvas, x, bottom, step)
@@ -78,6 +84,7 @@ class Kit:
         canvas.centred(layers.VIA2, x, y, via2, via2)
         canvas.centred(layers.METAL3, x, y, via2 + 2 * r["M3.c"], via2 + 2 * r["M3.c1"])
 
-    def pin_column(self, x):
+    def pin_column(self, x, towards=round):
+        """The pin column nearest x; towards=math.floor or math.ceil picks the one left or right of it."""
         offset, pitch = self.r.row["pin_x_offset"], self.r.row["pin_x_pitch"]
-        return offset + round((x - offset) / pitch) * pitch
+        return offset + towards((x - offset) / pitch) * pitch

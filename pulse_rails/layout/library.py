@@ -86,9 +86,7 @@ def inv_2n2n2p(r, name):
     p_low, p_high = p_bottom + width_n // 2, p_top - width_n // 2
     canvas.rect(layers.ACTIV, x["d1"] - extension, p_bottom, x["d3"] + extension, p_top)
     for key in ("d1", "d2", "d3"):
-        for y in (p_low, p_high):
-            kit.diffusion_contact(canvas, x[key], y)
-        canvas.rect(layers.METAL1, x[key] - kit.contact // 2, p_low, x[key] + kit.contact // 2, p_high)
+        kit.contact_pair(canvas, x[key], p_low, p_high)
 
     # gates
     endcap = r["Gat.c"]
@@ -121,10 +119,8 @@ def inv_2n2n2p(r, name):
     # outputs: one vertical strip per rail, widened over the pin column on its inner side,
     # since the outer one comes too close to the VSS contacts
     reach = kit.contact // 2 + kit.endcap
-    offset, pin_pitch = row["pin_x_offset"], row["pin_x_pitch"]
     for port, key, gate in (("Y", "d1", "g2"), ("Y_N", "d3", "g1")):
-        steps = (x[key] - offset) / pin_pitch
-        column = offset + pin_pitch * (math.ceil(steps) if port == "Y" else math.floor(steps))
+        column = kit.pin_column(x[key], math.ceil if port == "Y" else math.floor)
         x0 = min(x[key] - half, column - kit.pin_width // 2)
         x1 = max(x[key] + half, column + kit.pin_width // 2)
         y = cross_y[gate]

@@ -254,8 +254,8 @@ def write(results, failures, corners, path=REPORT):
         "PC's own capacitance, mostly the gates of the latch PMOS, returns as PC falls, so C overstates "
         "the rail, and a negative crowbar below shows by how much at least. The residue is 0.5 C V^2 "
         "with V the high rail at the end of recover, which the tree dumps into VSS when the data flips. "
-        "The conduction loss is C times the slope of the high rail times the drop across the latch PMOS that charges it (in evaluate) and discharges it (in "
-        "recover). The crowbar is the rest of the energy that PC delivers, and its charge is what PC "
+        "The conduction loss is C times the slope of the high rail times the drop across the latch "
+        "PMOS that charges it (in evaluate) and discharges it (in recover). The crowbar is the rest of the energy that PC delivers, and its charge is what PC "
         "gives in evaluate beyond C times the rail's rise. The last stage has no fan-out, so its C is "
         "smaller.",
         "",
